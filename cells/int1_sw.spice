@@ -17,9 +17,9 @@ XT2N TSN P2 VGN VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=1
 * input transmission gates: NMOS LVT 8/0.15 with PMOS 16/0.15 (mobility ratio ~2.5); ~250 ohm
 * at 0.9 V and ss_cold, so with the top switch Ron*Cs ~0.4 ns
 XINP BSP P1D VINP VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIPP BSP P1DB VINP VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XIPP BSP P1DB VINP VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XINN BSN P1D VINN VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIPN BSN P1DB VINN VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XIPN BSN P1DB VINN VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * reset: small gates, they only hold nodes (no speed needed, least charge injection)
 XRGP VGP RST VCMI VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA input to VCMI
 XRGN VGN RST VCMI VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -13,7 +13,7 @@ XCMF OUTP OUTN VCMFB VCMO VBP P1 P1B P2 P2B RST RSTB VDDA VSSA cmfb
 XSW VINP VINN TSP TSN BSP BSN VGP VGN OUTP OUTN VCMI VCMO P1 P1B P1D P1DB P2 P2B RST RSTB
 + VDDA VSSA int1_sw
 XCAP TSP BSP TSN BSN VGP VGN OUTP OUTN int1_caps
-XREF BSP BSN VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD refsw
+XREF BSP BSN VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD VSSA refsw
 * wire-load estimates
 CWGP VGP VSSA 10f
 CWGN VGN VSSA 10f

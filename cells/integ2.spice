@@ -13,7 +13,7 @@ XCAP TSP BAP BBP TSN BAN BBN VGP VGN OUTP OUTN int2_caps
 * Cs2b's reference switch is wired crossed (its P output on the N plate): the integrators invert
 * (x1 = -a1*sum(u - v)), so int2's DAC takes the opposite sign to int1's for the inner loop to
 * subtract v: x2[n+1] = x2[n] - a2*x1[n] - b2*v[n], with x1 already of inverted sign.
-XREF BBN BBP VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD refsw
+XREF BBN BBP VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD VSSA refsw
 * wire-load estimates
 CWGP VGP VSSA 10f
 CWGN VGN VSSA 10f
