@@ -1,8 +1,8 @@
-"""modulator: bit-density error at +-FS/2 and power, from modulator.txt.
+"""modulator: bit-density error at +-FS/2, power and quantizer decisions, from modulator.txt.
 
-Columns: time v(clk) v(pd) v(bit) ptot. BIT is sampled at each falling CLK edge after PD falls;
-cycles 0..349 have the input at +FS/2, cycles 350..699 at -FS/2; each half's density uses its
-cycles 50..349. Power is the mean of ptot over whole clock periods around those cycles, positive.
+Columns: time v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2. BIT is sampled at each falling
+CLK edge after PD falls. Fast mode: cycles 0..349 at +FS/2 and 350..699 at -FS/2, each half's
+density over its cycles 50..349. Low-power mode runs 30 cycles a half for its power figure only.
 Run from the project root: python3 meas/post_modulator.py (or python3 -m meas.post_modulator).
 """
 import sys
@@ -11,29 +11,41 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas import bitdensity, clock, postenv, power, wavefile
+from meas import MeasError, bitdensity, clock, decisions, postenv, power, wavefile
 
-HALF = 350     # cycles at each input
-SKIP = 50      # settling cycles at the start of each half
+# cycles a half and settling cycles, by mode
+HALF = {0: 350, 1: 30}
+SKIP = {0: 50, 1: 10}
 
 
 def main():
     vdd, lp = postenv.vdd(), postenv.lp()
+    if lp is None:
+        raise MeasError("SIGNOFF_LP is not set: the record's length depends on the mode")
+    half, skip = HALF[lp], SKIP[lp]
     w = wavefile.read(postenv.data_file("modulator.txt"),
-                      ["time", "v(clk)", "v(pd)", "v(bit)", "ptot"])
+                      ["time", "v(clk)", "v(pd)", "v(bit)", "ptot", "v(xdut.p1)", "v(xdut.rst)",
+                       "x2"])
     t, clk = w["time"], w["v(clk)"]
     t_pd, t_back = clock.pd_release(t, w["v(pd)"], vdd / 2)
-    falls = clock.edges_after(t, clk, vdd / 2, "fall", t_pd, 2 * HALF, t_back)
+    falls = clock.edges_after(t, clk, vdd / 2, "fall", t_pd, 2 * half, t_back)
     clock.check_period(falls, lp)
     bits = bitdensity.to_pm1(wavefile.sample(t, w["v(bit)"], falls), vdd)
-    d_pos = bitdensity.density(bits[SKIP:HALF])
-    d_neg = bitdensity.density(bits[HALF + SKIP:])
     rises = wavefile.crossings(t, clk, vdd / 2, "rise")
-    windows = [clock.cycle_window(rises, falls[SKIP], falls[HALF - 1]),
-               clock.cycle_window(rises, falls[HALF + SKIP], falls[-1])]
-    figures = bitdensity.errors(d_pos, d_neg)
-    figures.update(d_pos=d_pos, d_neg=d_neg,
-                   power_mw=abs(power.average_mw(t, w["ptot"], windows)))
+    windows = [clock.cycle_window(rises, falls[skip], falls[half - 1]),
+               clock.cycle_window(rises, falls[half + skip], falls[-1])]
+    wrong, judged = decisions.wrong_decisions(t, w["v(xdut.p1)"], w["v(xdut.rst)"], w["x2"],
+                                              falls, bits, vdd)
+    if judged == 0:
+        raise MeasError("no quantizer decision outside reset and the 2 mV band")
+    figures = {}
+    if lp == 0:
+        d_pos = bitdensity.density(bits[skip:half])
+        d_neg = bitdensity.density(bits[half + skip:])
+        figures.update(bitdensity.errors(d_pos, d_neg))
+        figures.update(d_pos=d_pos, d_neg=d_neg)
+    figures.update(power_mw=abs(power.average_mw(t, w["ptot"], windows)),
+                   wrong_decisions=wrong, judged_decisions=judged)
     postenv.emit(figures)
 
 

@@ -1,8 +1,11 @@
-"""int1_settle: settling of the first integrator in stretched p2 phases, from settle.txt.
+"""int1_settle: settling and sampled charge of the first integrator, from settle.txt.
 
-Columns: time v(p2) v(rst) outd. Each p2 phase high for longer than 200 ns that starts after RST
-has fallen (the integrator is released) is a step: settle_ns_k is its time to stay within 0.1% of
-the step, from the start of the phase; settle_ns the worst.
+Columns: time v(p2) v(rst) outd u vref v(bit). Each p2 phase high for longer than 200 ns after RST
+falls is a step: settle_ns_k is its time to stay within 0.1% of the step, from the start of the
+phase, and settle_ns the worst. From one settled final to the next the integrator moves by
+dx = -a1 (u - v), v = +vref when BIT is high; sampler_pct is the worst residual of those moves
+after one common gain (sampler_gain) is fitted out, in % of the largest move; step_err_mv_k is
+each move's error before the fit.
 Run from the project root: python3 meas/post_settle.py (or python3 -m meas.post_settle).
 """
 import sys
@@ -11,14 +14,22 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import numpy as np
+
 from meas import MeasError, postenv, settle, wavefile
 
 STRETCHED = 200e-9
+A1 = 0.25
+PHASES = 8          # stretched phases after RST falls in the bench
+LEAD = 1e-9         # u, vref and BIT are read this long before the phase
+# (u in V, BIT) of every step of the bench's pattern, which each record must hold
+PATTERN = {(0.8, 0), (0.0, 1), (0.4, 0), (-0.4, 1), (-0.15, 1), (0.15, 0)}
 
 
 def main():
     vdd = postenv.vdd()
-    w = wavefile.read(postenv.data_file("settle.txt"), ["time", "v(p2)", "v(rst)", "outd"])
+    w = wavefile.read(postenv.data_file("settle.txt"),
+                      ["time", "v(p2)", "v(rst)", "outd", "u", "vref", "v(bit)"])
     t = w["time"]
     released = wavefile.crossings(t, w["v(rst)"], vdd / 2, "fall")
     if not released.size:
@@ -27,9 +38,28 @@ def main():
               if p[0] > released[-1]]
     if not phases:
         raise MeasError(f"no p2 phase longer than {STRETCHED * 1e9:g} ns after RST falls")
+    if len(phases) != PHASES:
+        raise MeasError(f"{len(phases)} stretched p2 phases after RST falls; the bench makes "
+                        f"{PHASES}")
     steps, worst = settle.settle_steps(t, w["outd"], phases)
+
+    starts = np.array([ts for ts, _ in phases]) - LEAD
+    finals = wavefile.sample(t, w["outd"], [te - settle.GUARD for _, te in phases])
+    u = wavefile.sample(t, w["u"], starts)
+    vref = wavefile.sample(t, w["vref"], starts)
+    bit = wavefile.sample(t, w["v(bit)"], starts) > vdd / 2
+    ideal = -A1 * (u - np.where(bit, vref, -vref))
+    seen = {(round(float(x), 2) + 0.0, int(b)) for x, b in zip(u[1:], bit[1:])}
+    if not PATTERN <= seen:
+        raise MeasError(f"steps {sorted(PATTERN - seen)} (u, BIT) of the pattern are missing")
+    moves = np.diff(finals)
+    residual, gain = settle.sampler_fit(moves, ideal[1:])
+
     figures = {"settle_ns": worst * 1e9}
     figures.update({f"settle_ns_{k}": s * 1e9 for k, s in enumerate(steps, 1)})
+    figures.update(sampler_pct=residual, sampler_gain=gain)
+    figures.update({f"step_err_mv_{k}": 1e3 * e
+                    for k, e in enumerate(moves - ideal[1:], 2)})
     postenv.emit(figures)
 
 

@@ -2,7 +2,8 @@
 
 Columns: time v(clk) v(pd) i1 i2 cm1 cm2. Per-period means between rising CLK edges after PD
 falls; wake_us: every current within 2% of its final; cm_settle_us: every common mode within
-10 mV of its final; i1_ua, i2_ua: final current magnitudes.
+10 mV of its final; cm_wander_mv: the widest spread of a common mode's last 10 period means;
+i1_ua, i2_ua: final current magnitudes.
 Run from the project root: python3 meas/post_wake.py (or python3 -m meas.post_wake).
 """
 import sys
@@ -28,9 +29,16 @@ def main():
     rises = clock.edges_after(t, w["v(clk)"], vdd / 2, "rise", t_pd)
     clock.check_period(rises, lp)
     wake_s, (i1, i2) = wake.wake_time(t, [w["i1"], w["i2"]], t_pd, rises, CURRENT_REL)
-    cm_s, _ = wake.settle_abs(t, [w["cm1"], w["cm2"]], t_pd, rises, CM_BAND)
-    postenv.emit({"wake_us": wake_s * 1e6, "cm_settle_us": cm_s * 1e6,
-                  "i1_ua": abs(i1) * 1e6, "i2_ua": abs(i2) * 1e6})
+    figures = {"wake_us": wake_s * 1e6, "i1_ua": abs(i1) * 1e6, "i2_ua": abs(i2) * 1e6,
+               "cm_wander_mv": 1e3 * wake.final_spread(t, [w["cm1"], w["cm2"]], rises)}
+    # The output common modes follow the signal by a few mV in the closed loop; where that
+    # wander leaves no final value within the band, cm_settle_us is not printed (no row reads it).
+    try:
+        cm_s, _ = wake.settle_abs(t, [w["cm1"], w["cm2"]], t_pd, rises, CM_BAND)
+        figures["cm_settle_us"] = cm_s * 1e6
+    except MeasError as err:
+        print(f"post_wake: cm_settle_us not printed: {err}", file=sys.stderr)
+    postenv.emit(figures)
 
 
 if __name__ == "__main__":

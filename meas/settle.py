@@ -65,3 +65,23 @@ def settle_steps(t, v, phases, tol=TOL, min_phase=MIN_PHASE, guard=GUARD):
         raise MeasError("no stretched phase to measure settling in")
     times = [settle_time(t, v, ts, te, tol, min_phase, guard) for ts, te in phases]
     return times, max(times)
+
+
+def sampler_fit(deltas, ideals):
+    """(residual in % of the largest step, fitted gain) of integrator steps against their ideal.
+
+    One gain common to all steps is fitted by least squares (finite OTA gain scales every step
+    alike); what remains, at its worst, is the error of the sampled charge.
+    """
+    d = np.asarray(deltas, float)
+    i = np.asarray(ideals, float)
+    if d.ndim != 1 or d.shape != i.shape:
+        raise MeasError(f"{d.size} steps against {i.size} ideal values")
+    if d.size < 2:
+        raise MeasError("fewer than 2 steps: a common gain leaves no residual")
+    if np.any(i == 0):
+        raise MeasError("an ideal step is zero: it says nothing of the sampled charge")
+    gain = float(np.sum(d * i) / np.sum(i * i))
+    if gain <= 0:
+        raise MeasError(f"fitted gain {gain:.4g}: the steps run against their ideal sign")
+    return float(100 * np.max(np.abs(d - gain * i)) / np.max(np.abs(d))), gain

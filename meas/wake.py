@@ -2,8 +2,11 @@
 
 After PD falls, each clock period between consecutive rising CLK edges gets its mean value
 (trapezoid integral over the period / its length); final = mean of the last 10 period means. A
-signal is awake from the START of the first period after which every period mean stays within a
-band of its final value: 2% of final for a current, an absolute band (e.g. 10 mV) for a voltage.
+signal is awake at the END of the first period after which every period mean stays within a band
+of its final value: 2% of final for a current, an absolute band (e.g. 10 mV) for a voltage.
+A current must also wake at all: at PD's fall it must lie below a tenth of its final, and its final
+above 1 uA. A final whose last five periods drift from the five before by more than half the band
+is no final value.
 """
 import numpy as np
 
@@ -11,6 +14,8 @@ from meas import MeasError
 from meas.wavefile import integrate
 
 FINAL_PERIODS = 10
+STEP_SHARE = 0.1     # a current at PD's fall at or above this share of final took no step
+FLOOR = 1e-6         # a final current at or below 1 uA is a tail that never woke
 
 
 def period_means(t, y, edges):
@@ -38,6 +43,11 @@ def settled_from(means, band):
     if k > n - FINAL_PERIODS:
         raise MeasError("still moving in the last 10 clock periods: the record is too short "
                         "to give a final value")
+    half = FINAL_PERIODS // 2
+    drift = abs(np.mean(means[-half:]) - np.mean(means[-FINAL_PERIODS:-half]))
+    if drift > width / 2:
+        raise MeasError(f"the final value drifts by {drift:.3g} between the last two halves of "
+                        f"its 10 periods, more than half the band ({width:.3g})")
     return k, final
 
 
@@ -51,7 +61,16 @@ def _relative(rel):
 
 def wake_time(t, signals, t_pd, edges, rel=0.02):
     """(worst wake time in s, [final of each signal]) for currents within rel of final."""
-    return _worst(t, signals, t_pd, edges, _relative(rel))
+    worst, finals = _worst(t, signals, t_pd, edges, _relative(rel))
+    for n, (y, final) in enumerate(zip(signals, finals)):
+        if abs(final) <= FLOOR:
+            raise MeasError(f"signal {n}: final {final:.3g} A is not above {FLOOR:.3g} A: "
+                            "it never woke")
+        (before,) = np.interp([t_pd], t, y)
+        if abs(before) >= STEP_SHARE * abs(final):
+            raise MeasError(f"signal {n}: {before:.3g} A at PD's fall against a final of "
+                            f"{final:.3g} A: no step to wake from")
+    return worst, finals
 
 
 def settle_abs(t, signals, t_pd, edges, tol):
@@ -71,6 +90,19 @@ def _worst(t, signals, t_pd, edges, band):
     for y in signals:
         starts, means = period_means(t, y, edges)
         k, final = settled_from(means, band)
-        worst = max(worst, starts[k] - t_pd)
+        worst = max(worst, edges[k + 1] - t_pd)
         finals.append(final)
     return worst, finals
+
+
+def final_spread(t, signals, edges):
+    """The widest spread (max - min) of any signal's last 10 period means."""
+    if not signals:
+        raise MeasError("no signal to judge")
+    spreads = []
+    for y in signals:
+        _, means = period_means(t, y, edges)
+        if len(means) < FINAL_PERIODS:
+            raise MeasError(f"{len(means)} clock periods; need {FINAL_PERIODS}")
+        spreads.append(float(np.ptp(means[-FINAL_PERIODS:])))
+    return max(spreads)

@@ -55,6 +55,27 @@ def test_modulator_ideal(tmp_path, as_module):
     assert f["err_neg_pct"] == pytest.approx(100 * (d_neg + 0.5), rel=1e-5)
     assert f["err_pct"] == pytest.approx(max(abs(f["err_pos_pct"]), abs(f["err_neg_pct"])))
     assert f["power_mw"] == pytest.approx(4.0, abs=1e-3)    # 3 mW and 5 mW halves, not 20 mW
+    assert f["wrong_decisions"] == mc.MOD_WRONG == 2
+    assert f["judged_decisions"] == mc.MOD_JUDGED > 600
+
+
+def test_modulator_low_power_record(tmp_path):
+    # low-power mode: 60 cycles at the low-power clock; power only, no density figures
+    lines = case("modulator").splitlines()
+    rows = [line.split() for line in lines[1:1 + 3 * (mc.K0 + 62)]]
+    for row in rows:
+        row[0] = repr(float(row[0]) * mc.T_LOW / mc.T_FAST)
+    text = "\n".join([lines[0]] + [" ".join(r) for r in rows]) + "\n"
+    rc, f, err = run("modulator", tmp_path, text, SIGNOFF_LP="1")
+    assert rc == 0, err
+    assert set(f) == {"power_mw", "wrong_decisions", "judged_decisions"}
+    # cycles 10..29 and 40..59: 30 cycles at 20 mW, 10 (cycles 50..59) at 3 mW
+    assert f["power_mw"] == pytest.approx(15.75, abs=1e-3)
+    assert f["wrong_decisions"] == 0                         # cycle 1 is in reset; 100 is beyond
+
+
+def test_modulator_without_mode(tmp_path):
+    fails("modulator", tmp_path, case("modulator"), "SIGNOFF_LP is not set", SIGNOFF_LP=None)
 
 
 @pytest.mark.parametrize("lp", ["1", "1.0", None])
@@ -66,7 +87,7 @@ def test_offset_ideal(tmp_path, lp):
 
 
 def closed_form_wake(signals, band):
-    """Start of the first period (rising CLK edges of the case) after which every period mean of
+    """End of the first period (rising CLK edges of the case) after which every period mean of
     every signal (start, final, tau) stays within band(final) of final, less PD's fall."""
     rises = np.arange(3, mc.WAKE_PERIODS) * mc.T_FAST + 3.5 * mc.T_FAST / 8
     a, b = rises[:-1] - mc.WAKE_PD, rises[1:] - mc.WAKE_PD
@@ -75,7 +96,7 @@ def closed_form_wake(signals, band):
         means = final + (start - final) * tau / (b - a) * (np.exp(-a / tau) - np.exp(-b / tau))
         fin = means[-10:].mean()
         out = np.flatnonzero(np.abs(means - fin) > band(fin))
-        worst = max(worst, a[out[-1] + 1])
+        worst = max(worst, b[out[-1] + 1])
     return worst * 1e6
 
 
@@ -96,10 +117,32 @@ def test_settle_exp(tmp_path):
     rc, f, err = run("settle", tmp_path, case("settle"))
     assert rc == 0, err
     want = [s * 1e9 for s in mc.settle_expected()]
-    assert set(f) == {"settle_ns", "settle_ns_1", "settle_ns_2", "settle_ns_3"}
+    steps = {f"settle_ns_{k}" for k in range(1, 9)} | {f"step_err_mv_{k}" for k in range(2, 9)}
+    assert set(f) == {"settle_ns", "sampler_pct", "sampler_gain"} | steps
     for k, s in enumerate(want, 1):
         assert f[f"settle_ns_{k}"] == pytest.approx(s, abs=0.05)
     assert f["settle_ns"] == f["settle_ns_2"] == pytest.approx(max(want), abs=0.05)
+    assert f["sampler_gain"] == pytest.approx(mc.SETTLE_GAIN, abs=1e-6)
+    assert f["sampler_pct"] == pytest.approx(mc.sampler_expected(), rel=1e-3)
+    assert 0.04 < f["sampler_pct"] < 0.06
+    # step A (+FS in, -FS fed back, the sixth phase): ideal -0.4 V, short by 0.2 % of it
+    assert f["step_err_mv_6"] == pytest.approx(+0.002 * 400, abs=1e-3)
+
+
+def test_settle_step_missing(tmp_path):
+    # BIT held low: steps B, D, E, G are not in the record
+    lines = case("settle").splitlines()
+    low = [lines[0]] + [" ".join(w if i != 6 else "0" for i, w in enumerate(line.split()))
+                        for line in lines[1:]]
+    fails("settle", tmp_path, "\n".join(low) + "\n", "of the pattern are missing")
+
+
+def test_settle_phase_count(tmp_path):
+    # the record cut after the seventh stretched phase
+    lines = case("settle").splitlines()
+    cut_at = 520e-9 + 3 * mc.T_FAST + 7 * (mc.STRETCH + 11e-9) - 5e-9
+    short = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < cut_at]
+    fails("settle", tmp_path, "\n".join(short) + "\n", "the bench makes 8")
 
 
 def test_pd_idle(tmp_path):
@@ -222,7 +265,14 @@ def test_rst_never_falls(tmp_path):
 
 
 def test_negative_total_current(tmp_path):
-    fails("pd", tmp_path, spoil_row(case("pd"), 3, 1, "-1e-3"), "negative")
+    fails("pd", tmp_path, spoil_row(case("pd"), 3, 2, "-1e-3"), "negative")
+
+
+def test_pd_low_in_the_window(tmp_path):
+    lines = case("pd").splitlines()
+    late = [lines[0]] + [" ".join(w if i != 1 else "0" for i, w in enumerate(line.split()))
+                         for line in lines[1:]]
+    fails("pd", tmp_path, "\n".join(late) + "\n", "PD is not high")
 
 
 def test_case_files_are_small():

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import MeasError  # noqa: E402
-from meas.settle import settle_steps, settle_time, stretched_phases  # noqa: E402
+from meas.settle import sampler_fit, settle_steps, settle_time, stretched_phases  # noqa: E402
 
 LN1000 = math.log(1000)
 
@@ -94,3 +94,28 @@ def test_bad_input():
         settle_time(t, v, ts, te, tol=0)
     with pytest.raises(MeasError, match="no stretched phase"):
         settle_steps(t, v, [])
+
+
+def test_sampler_fit_known_residual():
+    ideal = np.array([0.3, -0.3, 0.2, -0.4])
+    planted = np.array([1e-3, 1e-3, 0, 0])              # orthogonal to the ideal steps
+    pct, gain = sampler_fit(0.99 * ideal + planted, ideal)
+    assert gain == pytest.approx(0.99, abs=1e-12)
+    assert pct == pytest.approx(100 * 1e-3 / (0.99 * 0.4), rel=1e-9)
+
+
+def test_sampler_fit_gain_alone_leaves_nothing():
+    ideal = np.array([0.3, -0.3, 0.2, -0.4])
+    pct, gain = sampler_fit(0.5 * ideal, ideal)
+    assert gain == pytest.approx(0.5) and pct == pytest.approx(0, abs=1e-12)
+
+
+def test_sampler_fit_bad_input():
+    with pytest.raises(MeasError, match="ideal sign"):
+        sampler_fit([-0.3, 0.3], [0.3, -0.3])
+    with pytest.raises(MeasError, match="fewer than 2"):
+        sampler_fit([0.3], [0.3])
+    with pytest.raises(MeasError, match="zero"):
+        sampler_fit([0.3, 0.1], [0.3, 0.0])
+    with pytest.raises(MeasError, match="against"):
+        sampler_fit([0.3, 0.1, 0.2], [0.3, 0.1])

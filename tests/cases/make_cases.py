@@ -16,15 +16,22 @@ T_LOW = 1 / 1.76e6
 EDGE = 1e-9               # clock and PD ramp
 
 
-def ideal_bits(inputs):
-    """+1/-1 bits of an ideal second-order modulator (two delaying integrators, gains 1/2)."""
+def ideal_loop(inputs):
+    """(+1/-1 bits, int2 states before each decision) of an ideal second-order modulator (two
+    delaying integrators, gains 1/2)."""
     x1 = x2 = 0.0
-    out = []
+    out, states = [], []
     for u in inputs:
         y = 1.0 if x2 >= 0 else -1.0
+        states.append(x2)
         x1, x2 = x1 + 0.5 * (u - y), x2 + 0.5 * (x1 - y)
         out.append(y)
-    return np.array(out)
+    return np.array(out), np.array(states)
+
+
+def ideal_bits(inputs):
+    """+1/-1 bits of an ideal second-order modulator."""
+    return ideal_loop(inputs)[0]
 
 
 def _write(name, names, rows):
@@ -38,7 +45,15 @@ def _write(name, names, rows):
 # sampled. PD falls at K0 T + 0.5 ns, so cycle 0 is period K0.
 K0 = 3
 MOD_INPUTS = [0.5] * 350 + [-0.5] * 350
-MOD_BITS = ideal_bits(MOD_INPUTS)
+MOD_BITS, MOD_STATES = ideal_loop(MOD_INPUTS)
+# int2's output in V (0.4 V per unit of state); RST holds the first MOD_RST cycles. Planted
+# disagreements: two judged (cycles 100 and 500), one in reset and one inside the 2 mV band
+MOD_X2 = 0.4 * MOD_STATES
+MOD_RST = 3
+MOD_X2[[100, 500, 1]] = -0.03 * MOD_BITS[[100, 500, 1]]
+MOD_X2[200] = -0.001 * MOD_BITS[200]
+MOD_WRONG = 2
+MOD_JUDGED = int(np.sum(np.abs(MOD_X2[MOD_RST:]) > 2e-3))
 OFFSET_INPUT = 0.01      # 8 mV of 800 mV FS
 OFFSET_BITS = ideal_bits([OFFSET_INPUT] * 150)
 
@@ -57,17 +72,23 @@ def _clocked_rows(bits, period, with_power):
         bit = VDD if 0 <= c < len(bits) and bits[c] > 0 else 0.0
         return [bit, modulator_power(c)] if with_power else [bit]
 
+    def loop(c, clk):  # (p1, rst, x2) with cycle c's x2 from its period's start: P1 follows CLK
+        x2 = MOD_X2[c] if 0 <= c < len(MOD_X2) else 0.0
+        return [clk, VDD if c < MOD_RST else 0.0, x2] if with_power else []
+
     rows = []
     for k in range(K0 + len(bits) + 2):
         c = k - K0
-        rows.append([k * period, 0.0, VDD if c <= 0 else 0.0] + values(c - 1))
-        rows.append([k * period + EDGE, VDD, VDD if c < 0 else 0.0] + values(c))
-        rows.append([k * period + period / 2, VDD, VDD if c < 0 else 0.0] + values(c))
+        rows.append([k * period, 0.0, VDD if c <= 0 else 0.0] + values(c - 1) + loop(c, 0.0))
+        rows.append([k * period + EDGE, VDD, VDD if c < 0 else 0.0] + values(c) + loop(c, VDD))
+        rows.append([k * period + period / 2, VDD, VDD if c < 0 else 0.0] + values(c)
+                    + loop(c, VDD))
     return rows
 
 
 def write_modulator():
-    _write("modulator_ideal.txt", ["time", "v(clk)", "v(pd)", "v(bit)", "ptot"],
+    _write("modulator_ideal.txt", ["time", "v(clk)", "v(pd)", "v(bit)", "ptot", "v(xdut.p1)",
+                                   "v(xdut.rst)", "x2"],
            _clocked_rows(MOD_BITS, T_FAST, True))
 
 
@@ -87,10 +108,10 @@ CM2 = (0.0, 0.9, 80e-9)
 
 
 def wake_signals(t):
-    """(i1, i2, cm1, cm2) at times t: currents drawn from a source are negative, as in ngspice."""
+    """(i1, i2, cm1, cm2) at times t: the deck writes the tail currents positive (-i(VDT))."""
     x = np.maximum(np.asarray(t) - WAKE_PD, 0.0)
-    i1 = -I1 * (1 - np.exp(-x / TAU_I1)) * (x > 0)
-    i2 = -I2 * (1 - np.exp(-x / TAU_I2)) * (x > 0)
+    i1 = I1 * (1 - np.exp(-x / TAU_I1)) * (x > 0)
+    i2 = I2 * (1 - np.exp(-x / TAU_I2)) * (x > 0)
     cm1 = CM1[1] + (CM1[0] - CM1[1]) * np.exp(-x / CM1[2])
     cm2 = CM2[1] + (CM2[0] - CM2[1]) * np.exp(-x / CM2[2])
     return i1, i2, cm1, cm2
@@ -105,50 +126,78 @@ def write_wake():
 
 
 # ---- settle: a stretched p2 phase while RST holds the integrator (no step: skipped), RST falling,
-# then ordinary p2 phases (30 ns of 71 ns) and three stretched ones (500 ns), each a step
-# v = final + (initial - final) exp(-(t - ts)/tau) from ts, the p2 rising edge.
-SETTLE_STEPS = [(0.0, 0.3, 3e-9), (0.3, -0.2, 4.5e-9), (-0.2, -0.1, 2e-9)]  # initial, final, tau
+# three ordinary p2 phases (30 ns of 71 ns), then eight stretched ones (500 ns) in the bench's
+# pattern C D E F G A B C. Each moves outd from the last final by SETTLE_GAIN times its ideal
+# -a1 (u - v) plus a planted residual, as final + (initial - final) exp(-(t - ts)/tau) from ts,
+# the p2 rising edge. The residuals on D and the last C (+0.2 mV each, ideals +0.3 and -0.3 V)
+# are orthogonal to the ideals, so the fitted gain is SETTLE_GAIN exactly.
+SETTLE_PATTERN = [(0.4, 0), (-0.4, 1), (-0.15, 1), (0.15, 0), (0.0, 1), (0.8, 0), (0.0, 1),
+                  (0.4, 0)]                                           # (u, BIT)
+SETTLE_TAUS = [3e-9, 4.5e-9, 2e-9, 3.5e-9, 2.5e-9, 4e-9, 3e-9, 2e-9]
+SETTLE_GAIN = 0.998
+SETTLE_RESIDUAL = [0, 0.2e-3, 0, 0, 0, 0, 0, 0.2e-3]
+VREF = 0.8
 STRETCH = 500e-9
 
 
+def settle_ideal(u, bit):
+    return -0.25 * (u - (VREF if bit else -VREF))
+
+
 def write_settle():
-    # in reset: a stretched p2 with outd flat at 0 (a step of zero, which must not be measured)
-    rows = [(0.0, 0.0, VDD, 0.0), (1e-9, VDD, VDD, 0.0), (STRETCH + 1e-9, VDD, VDD, 0.0),
-            (STRETCH + 1.1e-9, 0.0, VDD, 0.0)]
+    def row(t, p2, rst, outd, u=0.0, bit=0):
+        return (t, p2, rst, outd, u, VREF, VDD if bit else 0.0)
+
+    rows = [row(0.0, 0.0, VDD, 0.0), row(1e-9, VDD, VDD, 0.0), row(STRETCH + 1e-9, VDD, VDD, 0.0),
+            row(STRETCH + 1.1e-9, 0.0, VDD, 0.0)]
     t = STRETCH + 20e-9
-    rows += [(t, 0.0, 0.0, 0.0)]                    # RST has fallen
+    rows.append(row(t, 0.0, 0.0, 0.0))              # RST has fallen
     t += 5e-9
     v = 0.0
-    for initial, final, tau in SETTLE_STEPS:
-        for _ in range(3):                          # ordinary phases, outd jumps about
-            rows += [(t, 0.0, 0.0, v), (t + 20e-9, 0.0, 0.0, v), (t + 20.2e-9, VDD, 0.0, v + 0.05),
-                     (t + 50e-9, VDD, 0.0, v + 0.05), (t + 50.2e-9, 0.0, 0.0, v)]
-            t += T_FAST
+    for _ in range(3):                              # ordinary phases, outd jumps about
+        rows += [row(t, 0.0, 0.0, v), row(t + 20e-9, 0.0, 0.0, v),
+                 row(t + 20.2e-9, VDD, 0.0, v + 0.05), row(t + 50e-9, VDD, 0.0, v + 0.05),
+                 row(t + 50.2e-9, 0.0, 0.0, v)]
+        t += T_FAST
+    for (u, bit), tau, extra in zip(SETTLE_PATTERN, SETTLE_TAUS, SETTLE_RESIDUAL):
+        initial, final = v, v + SETTLE_GAIN * settle_ideal(u, bit) + extra
         ts = t + 1e-9
-        rows += [(t, 0.0, 0.0, initial), (ts - 0.1e-9, 0.0, 0.0, initial),
-                 (ts, VDD / 2, 0.0, initial)]
-        for x in list(np.arange(0.5e-9, 100e-9, 0.5e-9)) + list(np.arange(100e-9, STRETCH, 20e-9)):
-            rows.append((ts + x, VDD, 0.0, final + (initial - final) * math.exp(-x / tau)))
+        rows += [row(t, 0.0, 0.0, initial, u, bit), row(ts - 0.1e-9, 0.0, 0.0, initial, u, bit),
+                 row(ts, VDD / 2, 0.0, initial, u, bit)]
+        for x in list(np.arange(0.5e-9, 40e-9, 0.5e-9)) + list(np.arange(40e-9, STRETCH, 20e-9)):
+            rows.append(row(ts + x, VDD, 0.0, final + (initial - final) * math.exp(-x / tau), u,
+                            bit))
         v = final + (initial - final) * math.exp(-STRETCH / tau)
-        rows += [(ts + STRETCH, VDD / 2, 0.0, v), (ts + STRETCH + 0.1e-9, 0.0, 0.0, v)]
+        rows += [row(ts + STRETCH, VDD / 2, 0.0, v, u, bit),
+                 row(ts + STRETCH + 0.1e-9, 0.0, 0.0, v, u, bit)]
         t = ts + STRETCH + 10e-9
-    rows += [(t, 0.0, 0.0, v), (t + 1e-9, VDD, 0.0, v), (t + 400e-9, VDD, 0.0, v)]   # open: skipped
-    _write("settle_exp.txt", ["time", "v(p2)", "v(rst)", "outd"], rows)
+    rows += [row(t, 0.0, 0.0, v), row(t + 1e-9, VDD, 0.0, v), row(t + 400e-9, VDD, 0.0, v)]  # open
+    _write("settle_exp.txt", ["time", "v(p2)", "v(rst)", "outd", "u", "vref", "v(bit)"], rows)
 
 
 def settle_expected():
     """Settling times (s) of the steps: tau ln(1/tol), tol = 1e-3."""
-    return [tau * math.log(1e3) for _, _, tau in SETTLE_STEPS]
+    return [tau * math.log(1e3) for tau in SETTLE_TAUS]
 
 
-# ---- pd: 1 mA while powering down, 0.35 uA from 7 us, to 10 us, on uneven steps.
-PD_IDLE = 0.35e-6
+def sampler_expected():
+    """sampler_pct: 0.2 mV against the largest move, SETTLE_GAIN x 0.4 V."""
+    return 100 * 0.2e-3 / (SETTLE_GAIN * 0.4)
+
+
+# ---- pd: 1 mA while running, PD high from 7 us; 0.2 uA from 7 us, then a ramp from 9.5 us to
+# 2 uA at 10 us, on uneven steps. The last 20% (8 to 10 us) averages 0.425 uA over time, where a
+# plain mean of its rows would read about 0.3 uA.
+PD_IDLE = 0.425e-6
 
 
 def write_pd():
-    t = np.concatenate((np.linspace(0, 6.9e-6, 7), [7e-6, 7.3e-6, 8.1e-6, 8.15e-6, 9.6e-6, 10e-6]))
-    itot = np.where(t < 7e-6, 1e-3, PD_IDLE)
-    _write("pd_idle.txt", ["time", "itot"], np.column_stack((t, itot)))
+    t = np.concatenate((np.linspace(0, 6.9e-6, 7), [7e-6, 7.3e-6, 8.0e-6, 8.1e-6, 8.15e-6],
+                        np.linspace(8.3e-6, 9.5e-6, 9), [10e-6]))
+    itot = np.where(t < 7e-6, 1e-3, 0.2e-6)
+    itot[-1] = 2e-6
+    pd = np.where(t < 6.95e-6, 0.0, VDD)
+    _write("pd_idle.txt", ["time", "v(pd)", "itot"], np.column_stack((t, pd, itot)))
 
 
 if __name__ == "__main__":
