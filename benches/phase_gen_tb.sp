@@ -1,20 +1,27 @@
-phase_gen block bench: loaded outputs, CLK through 50 Ohm with 1 ns edges, PD released after 4.25 periods
+* ----------------------------------------------------------------------------------------------
+* phase_gen_tb.sp  loaded phases, two power-down releases
+* ----------------------------------------------------------------------------------------------
 * Mode by {lp}: 14.08 MHz (T = 71.0 ns) when lp=0, 1.76 MHz (T = 568 ns) when lp=1.
-* CLK rises at (k+0.5)T and falls at kT; PD falls in the middle of a CLK-low half (4.25 T).
-.param tper = {71n + 497n*lp}
-.param tpw  = {tper/2 - 1n}
-.param trel = {4.25*tper}
-.param tstop = {trel + (20 - 8*lp)*tper}
+* CLK rises at (k+0.5)T and falls at kT. PD first falls in a CLK-low half (4.25 T); it is raised
+* again at tend1 and falls a second time in a CLK-high half (trel2), where the release itself must
+* not count as a clock edge.
+.param tper  = {71n + 497n*lp}
+.param tpw   = {tper/2 - 1n}
+.param trel  = {4.25*tper}
+.param tend1 = {trel + (20 - 8*lp)*tper}
+.param trel2 = {tend1 + 2.5*tper}
+.param tstop = {trel2 + (17 - 8*lp)*tper}
 
 Vdd   vddd 0 {vdd}
 Vclk  clks 0 PULSE(0 {vdd} {tper/2} 1n 1n {tpw} {tper})
 Rclk  clks clk 50
-Vpd   pd 0 PWL(0 {vdd} {trel} {vdd} {trel+1n} 0)
+Vpd   pd 0 PWL(0 {vdd} {trel} {vdd} {trel+1n} 0 {tend1} 0 {tend1+1n} {vdd} {trel2} {vdd} {trel2+1n} 0)
 Vlp   lp 0 {vdd*lp}
 * parameter values carried to .control as node voltages
 Vtp   tpn 0 {tper}
 Vtr   trn 0 {trel}
-Vts   tsn 0 {tstop}
+Vts   tsn 0 {tend1}
+Vt2   t2n 0 {trel2}
 
 Xdut clk pd lp p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vddd 0 phase_gen
 * switch-gate loads of two integrators, and the integrator reset switches
@@ -33,7 +40,7 @@ C10 rstb 0 200f
 
 .control
 set num_threads=1
-save clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vddd tpn trn tsn i(vdd)
+save clk pd p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vddd tpn trn tsn t2n i(vdd)
 run
 let vd   = v(vddd)[0]
 let vh   = vd/2
@@ -41,7 +48,8 @@ let v10  = 0.1*vd
 let v90  = 0.9*vd
 let tper = v(tpn)[0]
 let trel = v(trn)[0]
-let tstop = v(tsn)[0]
+let tend1 = v(tsn)[0]
+let trel2 = v(t2n)[0]
 
 * power-down state and current (CLK running, PD high): three whole periods
 let tpd1 = tper
@@ -69,8 +77,8 @@ meas tran tp1first when v(p1)=$&vh rise=1 from=$&tlast
 let rst_before_p1_ns = (tp1first - trst)*1e9
 let rst_skew_ns = abs(trstb - trst)*1e9
 
-* steady running phases, in the last two periods (counter stopped)
-let tm = tstop - 2*tper
+* steady running phases, in the last two periods before tend1 (counter stopped)
+let tm = tend1 - 2*tper
 meas tran tp2f  when v(p2)=$&vh  fall=1 from=$&tm
 meas tran tp2df when v(p2d)=$&vh fall=1 from=$&tm
 meas tran tp1r  when v(p1)=$&vh  rise=1 from=$&tp2df
@@ -120,8 +128,13 @@ meas tran rr trig v(rst) val=$&v90 fall=1 from=$&trel targ v(rst) val=$&v10 fall
 let rst_edge_ns = rr*1e9
 
 * average supply current while running (two whole periods)
-meas tran irun avg i(vdd) from=$&tm to=$&tstop
+meas tran irun avg i(vdd) from=$&tm to=$&tend1
 let idd_ua = -irun*1e6
+
+* second release, within CLK high: rising edges from the first one after it to RST fall
+meas tran tclk2 when v(clk)=$&vh rise=1 from=$&trel2
+meas tran trst2 when v(rst)=$&vh fall=1 from=$&trel2
+let rst_clocks_high = floor((trst2 - tclk2)/tper) + 1
 
 echo "nonoverlap_min_ns = $&nonoverlap_min_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
@@ -136,5 +149,6 @@ echo "rst_edge_ns = $&rst_edge_ns"
 echo "pd_state_ok = $&pd_state_ok"
 echo "pd_idd_ua = $&pd_idd_ua"
 echo "idd_ua = $&idd_ua"
+echo "rst_clocks_high = $&rst_clocks_high"
 .endc
 .end
