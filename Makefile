@@ -5,6 +5,8 @@
 #   make settle CORNER=...                                      first integrator settling
 #   make ota CORNER=... MODE=...                                OTA loops (ota1_ac, ota2_ac)
 #   make pd CORNER=...                                          power-down current
+#   make crossings                                              block benches at the crossings
+#   make dcsweep CORNER=...                                     modulator at seven DC levels
 #   make test                                                   the measurement tests (pytest)
 #   make check                                                  the tests, then signoff run on
 #                                                               every configuration in signoff/
@@ -27,10 +29,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LP_fast := 0
 LP_low := 1
 
-.PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout drc lvs pex
+.PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout drc lvs pex \
+	crossings dcsweep
 
 help:
-	@sed -n '3,12p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,14p' Makefile | sed 's/^# \{0,1\}//'
 
 check-mode:
 	@if [ -z "$(filter $(MODE),$(MODES))" ] || [ "$(words $(MODE))" != 1 ]; then \
@@ -59,13 +62,59 @@ ota: check-mode check-corner
 pd: check-corner
 	signoff sim $(CONFIG) pd --corner $(CORNER) --out build/sim/$@-$(CORNER)
 
+# ---- outside CI: the crossings and the DC transfer (benches/crossings.toml)
+CROSS := benches/crossings.toml
+CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
+LEVELS := -0.75,-0.5,-0.25,0,0.25,0.5,0.75
+
+# benches by mode: int1_settle is a fast-mode row, quantizer_tb and switch_ron have no mode
+crossings:
+	@mkdir -p build/sim
+	@for c in $(CROSSINGS); do \
+	  signoff sim $(CROSS) quantizer_tb switch_ron --corner $$c --schematic -j 2 \
+	    --out build/sim/crossings-$$c > build/sim/crossings-$$c.log 2>&1; \
+	  signoff sim $(CROSS) phase_gen_tb ota1_ac ota2_ac int1_settle wake --corner $$c --at lp=0 \
+	    --schematic -j 2 --out build/sim/crossings-$$c-fast > build/sim/crossings-$$c-fast.log 2>&1; \
+	  signoff sim $(CROSS) phase_gen_tb ota1_ac ota2_ac wake --corner $$c --at lp=1 \
+	    --schematic -j 2 --out build/sim/crossings-$$c-low > build/sim/crossings-$$c-low.log 2>&1; \
+	done; grep -hE "^row|rror" build/sim/crossings-*.log
+
+dcsweep: check-corner
+	@mkdir -p build/sim
+	signoff sim $(CROSS) dcsweep --corner $(CORNER) --at lp=0 --at level=$(LEVELS) -j 7 --schematic \
+	  --out build/sim/dcsweep-$(CORNER) | tee build/sim/dcsweep-$(CORNER).log
+	@$(PYTHON) meas/dc_table.py build/sim/dcsweep-$(CORNER).log
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 2; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
 
 # parts of the specification not built yet (listed in signoff/pending)
-sndr decim layout drc lvs pex:
-	@echo "error: 'make $@' is not built yet: the model, decimator and drawn first integrator are open items in signoff/pending" >&2; exit 2
+sndr decim:
+	@echo "error: 'make $@' is not built yet: the model and decimator are open items in signoff/pending" >&2; exit 2
+
+# ---- drawn first integrator (layout/integ1.tcl writes build/layout/*.mag and integ1.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+INTEG1 := signoff/integ1.toml
+
+layout: build/layout/integ1.mag
+
+build/layout/integ1.mag: layout/integ1.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -f build/layout/integ1.gds || { echo "error: no build/layout/integ1.gds (build/layout.log)" >&2; exit 1; }
+
+# KLayout's kit deck (one thread) and Magic's full rules, as signoff's drc check runs them
+drc: layout
+	signoff run $(INTEG1) --only drc --out build/layout/drc
+
+# netgen against cells/, integ1 and each drawn leaf
+lvs: layout
+	signoff run $(INTEG1) --only lvs --out build/layout/lvs
+
+# capacitance-only extraction, then int1_settle on the extracted integ1
+pex: check-corner layout
+	signoff sim $(INTEG1) int1_settle --corner $(CORNER) --at lp=0 -j 1 --out build/sim/$@-$(CORNER)

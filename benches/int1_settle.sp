@@ -14,8 +14,9 @@
 .param tper  = {ts}
 .include benches/sources.inc
 
-* the settling tail was integrated wrongly at loose time-step control (trtol = 20)
-.option trtol=3
+* The settling tail was integrated wrongly at loose time-step control (trtol = 20), and the
+* default reltol (1e-3 of a 0.9 V node) leaves sub-mV errors in the sampler figure.
+.option trtol=3 reltol=1e-4
 
 VPD pd 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 
@@ -55,5 +56,7 @@ let outd = v(x1p) - v(x1n)
 let u    = v(vinp) - v(vinn)
 let vref = v(vrefp) - v(vrefn)
 wrdata settle.txt v(p2) v(rst) outd u vref v(bit)
+* CPU seconds for the README's table
+rusage time
 .endc
 .end

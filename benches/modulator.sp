@@ -27,5 +27,7 @@ run
 let ptot = -(v(vdda)*(i(VDDA) + i(VDT1) + i(VDT2)) + v(vddd)*i(VDDD) + v(vib)*i(VIB) + v(vrp_s)*i(VRP) + v(vrn_s)*i(VRN) + v(vcmi)*i(VCI) + v(vcmo)*i(VCO))
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 wrdata modulator.txt v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2
+* CPU seconds for the README's table
+rusage time
 .endc
 .end

@@ -18,5 +18,7 @@ set wr_vecnames
 run
 let ptot = 0*v(clk)
 wrdata offset.txt v(clk) v(pd) v(bit) ptot
+* CPU seconds for the README's table
+rusage time
 .endc
 .end

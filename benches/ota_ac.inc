@@ -188,4 +188,6 @@ let cm_ugf_mhz = cm_ugf/1e6
 let cm_pm_deg = 180+cm_ph_ugf
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
+* CPU seconds for the README's table
+rusage time
 .endc

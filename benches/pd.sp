@@ -22,5 +22,7 @@ set wr_vecnames
 run
 let itot = abs(i(VDDA)) + abs(i(VDDD)) + abs(i(VDT1)) + abs(i(VDT2)) + abs(i(VSIB)) + abs(i(VRP)) + abs(i(VRN)) + abs(i(VCI)) + abs(i(VCO))
 wrdata pd.txt v(pd) itot
+* CPU seconds for the README's table
+rusage time
 .endc
 .end

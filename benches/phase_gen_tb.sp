@@ -150,5 +150,7 @@ echo "pd_state_ok = $&pd_state_ok"
 echo "pd_idd_ua = $&pd_idd_ua"
 echo "idd_ua = $&idd_ua"
 echo "rst_clocks_high = $&rst_clocks_high"
+* CPU seconds for the README's table
+rusage time
 .endc
 .end

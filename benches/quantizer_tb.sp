@@ -121,5 +121,7 @@ echo "sign_ok = $&sign_ok"
 echo "idd_ua = $&idd_ua"
 echo "kick_mv = $&kick_mv"
 echo "idd_static_na = $&idd_static_na"
+* CPU seconds for the README's table
+rusage time
 .endc
 .end

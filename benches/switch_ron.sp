@@ -96,5 +96,7 @@ echo "ron1_at_v = $&ron1_at_v"
 echo "ron2_at_v = $&ron2_at_v"
 echo "ron2_cs2a_cm_kohm = $&ron2_cs2a_cm_kohm"
 echo "ron2_cs2b_cm_kohm = $&ron2_cs2b_cm_kohm"
+* CPU seconds for the README's table
+rusage time
 .endc
 .end

@@ -21,5 +21,7 @@ let i2 = -i(VDT2)
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
 wrdata wake.txt v(clk) v(pd) i1 i2 cm1 cm2
+* CPU seconds for the README's table
+rusage time
 .endc
 .end

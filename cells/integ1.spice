@@ -5,7 +5,7 @@
 * RST (power-down and the hold after release): OTA inputs at VCMI, outputs at VCMO, cmfb line at
 * its reference. VDDT is the OTA tail's supply pin (tied to VDDA on the chip; a separate pin so the
 * tail current can be measured).
-* Plain C below are wire-load estimates for the schematic (removed once the block is drawn).
+* Wire loads come from the extracted layout; the schematic has none.
 .subckt integ1 VINP VINN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBPX EN8 EN8B P1 P1B P1D P1DB
 + P2 P2B P2D P2DB RST RSTB BIT BITB PD VDDA VDDT VSSA VDDD VSSD
 XOTA VGP VGN OUTP OUTN VCMFB VBP VBPX EN8B EN8 PD VDDA VDDT VSSA ota
@@ -14,13 +14,4 @@ XSW VINP VINN TSP TSN BSP BSN VGP VGN OUTP OUTN VCMI VCMO P1 P1B P1D P1DB P2 P2B
 + VDDA VSSA int1_sw
 XCAP TSP BSP TSN BSN VGP VGN OUTP OUTN int1_caps
 XREF BSP BSN VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD VSSA refsw
-* wire-load estimates
-CWGP VGP VSSA 10f
-CWGN VGN VSSA 10f
-CWOP OUTP VSSA 20f
-CWON OUTN VSSA 20f
-CWTP TSP VSSA 5f
-CWTN TSN VSSA 5f
-CWBP BSP VSSA 10f
-CWBN BSN VSSA 10f
 .ends integ1

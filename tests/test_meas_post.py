@@ -15,8 +15,8 @@ import make_cases as mc  # noqa: E402
 from meas.bitdensity import density  # noqa: E402
 
 CASE = {"modulator": "modulator_ideal.txt", "offset": "offset_ideal.txt", "wake": "wake_exp.txt",
-        "settle": "settle_exp.txt", "pd": "pd_idle.txt"}
-MODE = {"modulator": "0", "offset": "1", "wake": "0", "settle": "0", "pd": None}
+        "settle": "settle_exp.txt", "pd": "pd_idle.txt", "dcsweep": "dcsweep_ideal.txt"}
+MODE = {"modulator": "0", "offset": "1", "wake": "0", "settle": "0", "pd": None, "dcsweep": "0"}
 
 
 def run(script, folder, text=None, as_module=False, **env):
@@ -84,6 +84,15 @@ def test_offset_ideal(tmp_path, lp):
     assert rc == 0, err
     assert f == {"vos_mv": pytest.approx(800 * density(mc.OFFSET_BITS[50:150]), rel=1e-5)}
     assert 6 < f["vos_mv"] < 10                                # 8 mV input, right sign
+
+
+def test_dcsweep_ideal(tmp_path):
+    rc, f, err = run("dcsweep", tmp_path, case("dcsweep"))
+    assert rc == 0, err
+    d = density(mc.DC_BITS[50:350])
+    assert f["level"] == pytest.approx(-0.25)
+    assert f["density"] == pytest.approx(d, abs=2e-6) and -0.26 < d < -0.24
+    assert f["dc_err_pct"] == pytest.approx(100 * (d + 0.25), abs=2e-4)
 
 
 def closed_form_wake(signals, band):

@@ -97,6 +97,17 @@ def write_offset():
            _clocked_rows(OFFSET_BITS, T_LOW, False))
 
 
+# ---- dcsweep: 350 cycles of the ideal loop at -FS/4, the level in a column of its own
+DC_LEVEL = -0.25
+DC_BITS = ideal_bits([DC_LEVEL] * 350)
+
+
+def write_dcsweep():
+    rows = _clocked_rows(DC_BITS, T_FAST, False)
+    _write("dcsweep_ideal.txt", ["time", "v(clk)", "v(pd)", "v(bit)", "v(lvl)"],
+           [row + [DC_LEVEL] for row in rows])
+
+
 # ---- wake: eight rows a period; CLK low for rows 0..3, high for 4..7, so it rises at
 # kT + 3.5 T/8. PD falls at WAKE_PD. Currents and common modes are exponentials from WAKE_PD.
 WAKE_PERIODS = 50
@@ -203,6 +214,7 @@ def write_pd():
 if __name__ == "__main__":
     write_modulator()
     write_offset()
+    write_dcsweep()
     write_wake()
     write_settle()
     write_pd()

@@ -1,0 +1,206 @@
+=============
+Design review
+=============
+
+1. Scope
+========
+
+The plan was reviewed before any circuit (F1-F10, cases 1 and 2), the first circuit after it ran
+at every corner (R1-R11), and the repairs before the corners were closed (G1-G6). Each finding
+is listed below with its severity, the fix or the reason for none, the test or run that covers
+it, and its state. Schematic figures come from the transistor schematics with estimated wire
+loads; extracted figures name the drawn block.
+
+2. Review of the plan
+=====================
+
+The table below holds the findings on the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - F1
+     - Peak SNDR of a one-bit MOD2 at OSR 88 is 77.2-78.4 dB ideal; 78 dB sits on the ceiling
+     - high
+     - the SNDR rows stand pending with this analysis; three attempts are to be recorded with the
+       model
+     - model bench, not built (signoff/pending)
+   * - F2
+     - a transmission gate at mid-rail has neither device on at ss_cold
+     - high
+     - LVT devices on both sides of every bottom-plate gate (R1); the bootstrapped switch was
+       not needed
+     - switch_ron rows at every corner and at ff, 1.62 V, 125 C; int1_settle steps at 0.85-1.0 V
+       per side; met
+   * - F3
+     - low-power wake with current cut on unchanged gate capacitance
+     - high
+     - every bias device in 8 segments, LP keeps one
+     - wake at every corner and mode; met
+   * - F4
+     - AC benches' operating point singular or latched
+     - medium
+     - DC paths outside the IP; the operating point is printed
+     - rows ota1_op, ota2_op; met
+   * - F5
+     - power-down current counted on two pins only
+     - medium
+     - every counted source summed, CLK running, CLK gated at the first gate
+     - pd bench; met at tt
+   * - F6
+     - open-loop wake bench ill-defined
+     - medium
+     - whole sdm, loop closed, tail currents averaged per clock
+     - wake, with tests of meas/wake.py; met
+   * - F7
+     - after release the cmfb caps charge against a rail
+     - high
+     - RST held 16 (fast) or 8 (low-power) clocks after PD falls, VCMFB tied to its reference
+     - wake prints cm_wander_mv and cm_settle_us; modulator from PD release; met
+   * - F8
+     - model leak 5 times too large
+     - medium
+     - p and g as in the architecture
+     - model test, not built
+   * - F9
+     - int1 at ss_hot: GBW and the p2 switch path
+     - high
+     - GBW target 67 MHz at ss_hot; the p2 path budgeted
+     - int1_settle at every corner, ota1_ugf; met
+   * - F10
+     - CI time
+     - high
+     - lean phase_gen, forced time points at the decision, default trtol
+     - README CPU table from the last whole run
+   * - case 1
+     - int1_settle without a defined final value
+     - medium
+     - every p2 stretched to 330 ns, final 5 ns before its end
+     - tests of meas/settle.py; fixed
+   * - case 2
+     - an open SNDR tone lets harmonics fall out of band
+     - low
+     - tones fixed before the first attempt: at most 16 kHz fast, 2 kHz low power
+     - with the model rows, not built
+
+3. Review of the first circuit
+==============================
+
+The table below holds the findings on the first transistor circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - R1
+     - dead zone of the input gate at ss_cold: 16-36 kOhm at 0.90-0.95 V, +0.75 % FS at +FS/8
+     - high
+     - pfet_01v8_lvt 16/0.35 with nfet_01v8_lvt 8/0.15 in every bottom-plate gate
+     - switch_ron: worst 1.56 kOhm (ss_cold); +FS/8 at ss_cold 0.012 % FS; met
+   * - R2
+     - int1_settle blind to a wrong sampled charge
+     - high
+     - each move between settled finals against -a1 (u - v), one common gain fitted out
+     - row int1_sampler (0.05 %): met at tt, ss_hot, ss_cold; 0.136 % at ff_cold, open in
+       signoff/pending
+   * - R3
+     - bias 43 % short at ss_cold
+     - high
+     - LVT IBIAS switch, matched mirror fingers, a PMOS line that replicates the tail
+     - rows tail1/2_fast, tail1/2_low at every corner; met
+   * - R4
+     - AC benches on an ideal bias and ideal clocks
+     - medium
+     - one include with the real bias and bench mirror, phases through 50 Ohm with 1 ns edges
+     - ota1_ac, ota2_ac at every corner and mode; met
+   * - R5
+     - wrong quantizer decisions not counted
+     - high
+     - decisions counted against int2's output; forced time points at the decision
+     - row wrong_decisions at every corner and mode; met
+   * - R6
+     - wake passed tails that never woke, drifting finals; early time
+     - medium
+     - step, floor and drift required; end of the first in-band period
+     - tests of meas/wake.py; fixed
+   * - R7
+     - a record cut short read a short settling time
+     - medium
+     - the count of stretched phases and every step of the pattern required
+     - tests of the settle post; fixed
+   * - R8
+     - weak tests (constant pd window, case signs, guards)
+     - low
+     - time-varying pd case, case currents with the decks' signs
+     - pytest; fixed
+   * - R9
+     - README CI times were wall times
+     - medium
+     - CPU minutes a bench from the last whole run
+     - README table
+   * - R10
+     - phase_gen 214 transistors, 62 % of the CPU time
+     - high
+     - at most 130 transistors, all static, done state a latch reset by PD
+     - phase_gen_tb rows at every corner and the crossing
+   * - R11
+     - pd bench never powered down after running
+     - low
+     - 20 loop cycles, then PD
+     - pd; met
+
+4. Review of the repairs
+========================
+
+The table below holds the findings on the repairs and the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - G1
+     - CPU budget cannot hold with a second transistor run for the model
+     - high
+     - the model's DC comparison rides in the modulator bench; time points cut
+     - README CPU table
+   * - G2
+     - dynamic counter nodes leak away at ff and 125 C
+     - high
+     - all-static phase_gen
+     - phase_gen_tb at the ff, 1.62 V, 125 C crossing
+   * - G3
+     - the planted model fault has nothing to break
+     - medium
+     - plant it in an undrawn leaf, caught by a derived-parameter row
+     - with the model, not built
+   * - G4
+     - a tail bound relative to tt cannot be judged at other corners
+     - medium
+     - absolute bounds per mode
+     - rows tail1/2_fast, tail1/2_low; met
+   * - G5
+     - LVS of integ1 fails on two grounds that tap one substrate
+     - high
+     - refsw's NMOS bodies on VSSA
+     - make lvs, signoff/integ1.toml
+   * - G6
+     - Ron window and finite-gain share of the sampler bound
+     - low
+     - window 0.4-1.4 V; common gain fitted out
+     - switch_ron, int1_sampler

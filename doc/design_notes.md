@@ -17,6 +17,27 @@ made them and whether they come from the schematic, an extracted layout or the m
   after RST falls (a test holds a stretched phase in reset that must be skipped, and a record in
   which RST never falls, which must fail).
 
+- **The sampler figure was numerical at the default reltol.** int1_settle's moves from one
+  settled final to the next read up to 0.63 mV off -a1 (u - v) at tt (0.156 % of the largest
+  move, schematic). Cause: reltol = 1e-3 lets Newton stop within about 0.9 mV of a 0.9 V node.
+  Fix: the deck sets reltol = 1e-4 (0.031 % at tt); reltol = 1e-5 changed the ff_cold figure by
+  0.002 %. The settling time moved too (19.4 ns to 14.6 ns at tt).
+- **The wake measurement passed tails that never woke** (R6 of the design review): a tail stuck at
+  nA, or at full current from the start, read a short wake time; a final drifting 4 % over its
+  last 10 periods passed; the time was the start of the first in-band period. Fix in
+  meas/wake.py: a current must lie below a tenth of its final at PD's fall and end above 1 uA,
+  the two halves of the final stretch must agree within half the band, and the time is the end
+  of the first in-band period. A test holds each case.
+- **cm_settle_us voided the wake run at ss_cold, fast mode.** The per-period mean of int1's
+  output common mode moves by 10.5 mV over the last 10 periods of the closed loop, against a
+  10 mV band, so the post failed with "still moving" and wake_us went unprinted. Cause: the
+  output common mode follows the signal by a few mV. Fix: the wake post prints cm_wander_mv (the
+  spread of the last 10 period means) always and cm_settle_us only where a final exists; no row
+  reads either.
+- **The pd bench never ran the loop before powering down** (R11). Fix: PD is released for 20
+  cycles at +FS/2, then asserted; the current is taken over the last 20 % of 5 us, and the post
+  fails unless PD is high over all of it. 0.131 uA at tt (schematic, new bias).
+
 ## Loop and integrators
 
 - **Inner loop of opposite sign.** The first whole-loop run (a scratch run with a stand-in OTA)
@@ -41,6 +62,26 @@ made them and whether they come from the schematic, an extracted layout or the m
   meas/settle.py: initial value 1 ns before the phase, final value 5 ns before its end; tests for
   both.
 
+- **int1's input gate and int2's Cs2a gate had a dead zone at ss_cold** (R1): a regular-Vt PMOS
+  beside an LVT NMOS left 16-36 kOhm at 0.90-0.95 V per side, 78 kOhm in int2's Cs2a gate and
+  130 kOhm in its Cs2b gate to VCMO. Fix: pfet_01v8_lvt 16/0.35 beside nfet_01v8_lvt 8/0.15 in
+  every bottom-plate gate of both integrators; worst 1.56 kOhm over 0.4-1.4 V at ss_cold, 0.50 kOhm
+  at ff, 1.62 V, 125 C (switch_ron, schematic). The +FS/8 case of R1 at ss_cold, 350 cycles
+  (dcsweep bench, level 0.125): 0.012 % FS, against +0.75 % FS before.
+- **int2 moves by tens of mV while RST holds it.** In a 122-cycle tt run (schematic) int2's
+  differential output at the quantizer's decision read between -45 and +53 mV in the reset cycles,
+  up to 95 mV within a cycle. Cause: RST holds the OTA's inputs and outputs through small
+  transmission gates only, while the phases and BIT keep switching Cs2a and Cs2b. Each p2 kicks
+  the virtual grounds, the OTA amplifies that open loop against the output gates, and the
+  quantizer's decision on the result sets the next kick. This is not a fault. The integrators
+  start from an arbitrary state within about 0.07 FS, which a delta-sigma loop forgets within its
+  50 settling cycles. The decision count skips the reset cycles for this reason.
+- **Sampled charge off by up to 0.44 mV at ff_cold** (int1_settle, schematic, sampler_pct
+  0.136 % against the project's 0.05 %; tt 0.031 %, ss_hot 0.005 %, ss_cold 0.007 %). The worst
+  move is the one that samples 0.85/1.0 V just after the plates sat at the opposite references.
+  Fitting a separate DAC gain and an offset leaves 0.51 mV, and reltol = 1e-5 leaves 0.136 %, so
+  it is neither a linear DAC error nor numerical. Open: it stands in signoff/pending.
+
 ## Quantizer and simulation accuracy
 
 - **Wrong decisions at 40-60 mV in the loop (tt, fast mode).** In a 700-cycle tt run (trtol = 20) the density
@@ -52,8 +93,17 @@ made them and whether they come from the schematic, an extracted layout or the m
   StrongARM outputs dipped within one step and the SR latch took the wrong one. Fix: trtol = 3 for
   every simulation ([spice] options); no wrong decision in 50 cycles (trtol 3 and 2; 7 and the
   gear method still gave some). It costs 2.4 times the time points.
+- **trtol = 3 still gave wrong decisions** (R5). With the decisions counted against the sign of
+  int2's output 0.2 ns before P1 rises (outside reset, beyond 2 mV), a 122-cycle tt run at
+  trtol = 3 had 2 wrong of 106, at -28.9 and -15.8 mV; at trtol = 7, 13 wrong, up to 54 mV.
+  Fix: the bench forces time points every 0.2 ns from 1 to 7.4 ns after each rising CLK edge
+  (eight PULSE sources on 1 MOhm, outside the IP), where P1 rises (3.2-3.4 ns at tt) and the latch
+  regenerates, and trtol goes back to its default: 0 wrong at tt and ff_cold in 122 cycles, with
+  0.2 ns and 0.1 ns spacing alike. The row wrong_decisions holds the count at 0 in every run.
 - **Speed.** A 44-cycle whole-modulator run took 120 s; KLU gave the same answers in 100 s. A
-  maximum time step of T/36 stays (no maximum gave more points, not fewer).
+  maximum time step of T/36 stays (no maximum gave more points, not fewer). The 122-cycle runs
+  above (old phase_gen, eight cores busy) took 125 s at trtol = 3 and 106 s with the forced points
+  at tt, 240 s with them at ff_cold.
 
 ## OTA and cmfb
 
@@ -111,13 +161,17 @@ made them and whether they come from the schematic, an extracted layout or the m
 
 ## Bias
 
-- **Tail currents short at ss_cold: 84 uA against 148 uA at tt** (wake bench, final of i1; the
-  whole modulator draws 0.96 mW there against 1.81 mW at tt). Cause: the PMOS line sits at 0.28 V
-  at ss_cold (pfet_01v8 at L = 1 needs about 1.34 V of Vsg there), so the NMOS sinks of the bias
-  block that feed it have only 0.28 V of Vds and leave saturation. Open: every row still holds at
-  ss_cold (int1_settle 22.8 ns, OTA1 gain 71 dB, bit-density error 0.057 % FS), but the line
-  wants headroom before the corners close: wider NMOS sinks (lower Vdsat), or an LVT PMOS line
-  with the OTA's current sources resized to it.
+- **Tail currents short at ss_cold: 84 uA against 148 uA at tt** (wake bench, final of i1;
+  R3). Three causes, each fixed:
+  the IBIAS switch (nfet_01v8 2/0.15) needed 0.78 V at ss_cold, which lifted the pin to 1.516 V and
+  out of the bench mirror's compliance (6.4 uA delivered); it is now an nfet_01v8_lvt 4/0.15 that
+  drops 6.4 mV (pin 0.659 V, 9.91 uA delivered). The diode MN0 (W = 4) did not match the sinks'
+  W = 2 fingers (4 % at tt); it is now two sink units. With both fixed the tails still read
+  -8.7 % at ss_cold, because a diode line runs at Vsd of about 1.3 V while the tail has 0.29 V; the
+  PMOS line now replicates the tail (each line unit feeds an LVT copy of the input pair, gated by
+  VBN0). Tails at every corner (wake, schematic): fast 151.8-161.5 uA against 159.05 uA at tt,
+  low power 19.35-20.26 uA against 19.99 uA; rows tail1/2_fast and tail1/2_low hold them within
+  +-10 % of the tt values.
 - **The VBP line sits at 0.56 V at tt** (pfet_01v8 at L = 1 needs about 1.23 V of Vsg for
   2.5 uA/um; its threshold is near 0.86 V). The OTA's current sources were sized and checked at
   every corner with this density (ota1_ac at ss_cold: gain 71 dB, op_err 3.7 mV); an LVT line would
