@@ -1,11 +1,12 @@
-* offset: whole sdm on transistors at zero differential input (0.9 V on both inputs), 150 clock
-* cycles from power-down release; run over mismatch samples. vos_mv = density * 800 mV
-* (post: meas/post_offset.py). Reported before any trim; not bound.
+* offset.sp  whole sdm at zero input, mismatch samples
+* ----------------------------------------------------------------------------------------------
 .param lp = 0
 .param tclk = {1/14.08e6}
 .param tpd = 0.3u
 .param tstop = {tpd + 150.5*tclk}
 .include benches/sdm_bench.inc
+
+* zero input, released at tpd
 VIP vip_s 0 0.9
 VIN vin_s 0 0.9
 VPD pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)

@@ -1,10 +1,7 @@
-* sources.inc: the bench sources around the modulator's blocks, shared by every transistor bench
-* that runs the loop or a part of it. The including deck sets .param thigh (CLK high time, p1) and
-* .param tper (CLK period), and defines the inputs vip_s/vin_s and the PD drive (node pd).
-* As the architecture lists them: VREFP 1.3 V and VREFN 0.5 V through 50 ohm with 1 nF at the pin;
-* inputs through 100 ohm; VCMI 0.6 V and VCMO 0.9 V; IBIAS 10 uA from a kit PMOS mirror on its own
-* supply (finite compliance), through a 0 V sense source; CLK through 50 ohm with 1 ns edges; the
-* OTA tail pins VDDT1/VDDT2 on their own sources at {vdd} (sense points); LP static from {lp}.
+* ----------------------------------------------------------------------------------------------
+* sources.inc  bench sources around the modulator
+* ----------------------------------------------------------------------------------------------
+* The including deck sets thigh and tper and drives vip_s, vin_s and pd.
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 VDT1 vddt1 0 {vdd}

@@ -1,11 +1,11 @@
-* wake: whole sdm, zero input, loop closed; power-down released at tpd. Each OTA tail's current
-* (through its VDDT sense source) and each integrator's output common mode, per clock period
-* (post: meas/post_wake.py): wake_us = release to every tail current within 2 % of final,
-* cm_settle_us = release to both output common modes within 10 mV of final.
+* wake.sp  power-down release of the whole sdm
+* ----------------------------------------------------------------------------------------------
 .param tclk = {(1/14.08e6)*(1 + 7*lp)}
 .param tpd = 0.3u
 .param tstop = {tpd + 40*tclk}
 .include benches/sdm_bench.inc
+
+* zero input, released at tpd
 VIP vip_s 0 0.9
 VIN vin_s 0 0.9
 VPD pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)

@@ -1,15 +1,10 @@
-* cmfb: switched-capacitor common-mode feedback for the fully differential integrator OTA.
-* Sense caps CS hold (output CM - VCMFB); each refresh cap CR is charged to (VCMO - VBREF) on p1
-* and put in parallel with its sense cap on p2, so in steady state
-*   (OUTP + OUTN)/2 - VCMFB = VCMO - VBREF.
-* The OTA is sized so that VCMFB = VBREF (= VBP) gives zero CM error, so the output CM lands on
-* VCMO to within the mismatch of its mirrors. Raising VCMFB lowers the output CM (it drives the
-* gates of the OTA's PMOS output loads), so the passive network needs no inversion.
-* Switches are transmission gates: the nodes they pass sit between 0.45 V and 1.35 V.
-* RST = 1 (power-down and the hold after release) ties VCMFB to VBREF: with the OTA outputs held
-* at VCMO, the sense caps then hold VCMO - VBREF, the steady state, when the loop is released (F7).
-* In power-down the VBREF line is parked at VDDA, so VCMFB is too (output PMOS loads off).
-* P1/P1B/P2/P2B/RST/RSTB are full-swing logic.
+* ----------------------------------------------------------------------------------------------
+* cmfb.spice  switched-capacitor common-mode loop of an OTA
+* ----------------------------------------------------------------------------------------------
+* The OTA is sized so that VCMFB = VBREF (= VBP) gives zero common-mode error, so the output
+* common mode lands on VCMO. Raising VCMFB lowers the output common mode, so the network needs no
+* inversion. During RST VCMFB is tied to VBREF while the outputs sit at VCMO, so the sense caps
+* hold their steady-state charge when the loop is released.
 .subckt cmfb OUTP OUTN VCMFB VCMO VBREF P1 P1B P2 P2B RST RSTB VDDA VSSA
 * sense caps: 75 fF each (C = 2f*(6.0+0.15)^2 = 75.6 fF); top plate on the high-impedance VCMFB.
 * With CR = CS each refresh removes about half of the remaining CM charge error; CS + CR = 150 fF

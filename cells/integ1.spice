@@ -1,11 +1,7 @@
-* integ1: first integrator, fully differential, delaying (CIFB loop, a1 = b1 = Cs1/Ci1 = 1/4).
-* p1: Cs1 samples VIN (bottom plates) against VCMI (top plates). p2: the bottom plates go to the
-* reference chosen by BIT and the top plates to the OTA inputs. The SC integrator inverts:
-* x1[n+1] = x1[n] - a1*(u[n] - v[n]), with x = OUTP - OUTN, u = VINP - VINN, v = +-FS (BIT = 1: +).
-* RST (power-down and the hold after release): OTA inputs at VCMI, outputs at VCMO, cmfb line at
-* its reference. VDDT is the OTA tail's supply pin (tied to VDDA on the chip; a separate pin so the
-* tail current can be measured).
-* Wire loads come from the extracted layout; the schematic has none.
+* ----------------------------------------------------------------------------------------------
+* integ1.spice  first integrator, fully differential, delaying
+* ----------------------------------------------------------------------------------------------
+* The bottom-plate SC integrator inverts: x1[n+1] = x1[n] - a1 (u[n] - v[n]).
 .subckt integ1 VINP VINN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBPX EN8 EN8B P1 P1B P1D P1DB
 + P2 P2B P2D P2DB RST RSTB BIT BITB PD VDDA VDDT VSSA VDDD VSSD
 XOTA VGP VGN OUTP OUTN VCMFB VBP VBPX EN8B EN8 PD VDDA VDDT VSSA ota

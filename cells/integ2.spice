@@ -1,8 +1,7 @@
-* integ2: second integrator, fully differential, delaying (a2 = Cs2a/Ci2 = 1/2, b2 = Cs2b/Ci2 =
-* 1/4). p1: Cs2a samples int1's output (held, int1 integrates on p2), Cs2b's bottom plates sit at
-* VCMO. p2: Cs2a's bottom plates go to VCMO, Cs2b's to the reference chosen by BIT, the shared top
-* plates to the OTA inputs: x2[n+1] = x2[n] - a2*x1[n] - b2*v[n] (inverting, as int1). RST as in integ1.
-* Plain C below are wire-load estimates for the schematic.
+* ----------------------------------------------------------------------------------------------
+* integ2.spice  second integrator, fully differential, delaying
+* ----------------------------------------------------------------------------------------------
+* x2[n+1] = x2[n] - a2 x1[n] - b2 v[n], inverting as int1.
 .subckt integ2 X1P X1N OUTP OUTN VREFP VREFN VCMI VCMO VBP VBPX EN8 EN8B P1 P1B P1D P1DB
 + P2 P2B P2D P2DB RST RSTB BIT BITB PD VDDA VDDT VSSA VDDD VSSD
 XOTA VGP VGN OUTP OUTN VCMFB VBP VBPX EN8B EN8 PD VDDA VDDT VSSA ota

@@ -1,16 +1,9 @@
-* ota: fully differential two-stage Miller OTA for the SC integrators of sdm (int1 and int2).
-* Stage 1: PMOS lvt pair, NMOS loads whose gates sit on the midpoint CMR of two 300 kOhm resistors
-* across the stage-1 outputs, so the stage-1 CM is the loads' Vgs. Stage 2: NMOS common source
-* (2x the loads, same L) with PMOS current-source loads; their gates are VCMFB (from cmfb):
-* raising VCMFB lowers the output CM. Miller C with a nulling resistor per side.
-* Currents (fast mode): tail 160 uA (from VDDT, the tail's own supply pin, which the level above
-* ties to VDDA), each output branch 160 uA (from VDDA), 480 uA in all.
-* Every PMOS current source is 8 equal segments of W=2 L=1 units at 2.5 uA/um (5 uA a unit):
-* 1 segment on VBP (or VCMFB), 7 on VBPX (or VCMFBX), so LP=1 divides each current and the gate
-* load of each line by 8. The unit is the bias block's diode finger (W=2 L=1): the density
-* at L=1 depends on finger width (W=1: +20%, W=8: -10% against W=4), so the fingers must match.
-* PD=1: the bias lines and VCMFB are parked at VDDA outside; XPDP/XPDN pull the stage-1 outputs to
-* VSSA, so every branch is off and the cell draws leakage only.
+* ----------------------------------------------------------------------------------------------
+* ota.spice  two-stage Miller OTA of both integrators
+* ----------------------------------------------------------------------------------------------
+* Every PMOS current source is 8 segments of the bias block's W=2 L=1 unit (1 on VBP or VCMFB,
+* 7 on VBPX or VCMFBX), so LP = 1 cuts each current and its gate load by 8. The fingers must match
+* the bias unit: the current density at L = 1 depends on finger width.
 .subckt ota INP INN OUTP OUTN VCMFB VBP VBPX LP LPB PD VDDA VDDT VSSA
 * tail, 160 uA: 8 segments of 4 units (W=2 L=1, the bias unit); 1 segment on VBP, 7 on VBPX
 XMT1 TAIL VBP VDDT VDDT sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4

@@ -1,6 +1,8 @@
-* quantizer: StrongARM latch (NMOS input pair, precharged while CLK=0, evaluates on the rise of CLK)
-* followed by inverters and a NOR SR latch that holds BIT (1 when INP > INN) and BITB until the next evaluation.
-* No static current: the tail is off while CLK=0; after a decision every path to VSSD is open.
+* ----------------------------------------------------------------------------------------------
+* quantizer.spice  StrongARM latch with an SR latch
+* ----------------------------------------------------------------------------------------------
+* No static current: the tail is off while CLK is low, and after a decision every path to VSSD is
+* open. BIT is 1 when INP > INN.
 .subckt quantizer INP INN CLK BIT BITB VDDD VSSD
 * --- StrongARM latch
 XM0 tail CLK VSSD VSSD sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ tail switch: sets the integration current; wide for speed at ss_hot

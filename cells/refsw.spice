@@ -1,12 +1,7 @@
-* refsw: one-bit reference switches for one pair of DAC bottom plates (BSP, BSN).
-* During p2d the P plate goes to VREFP when BIT = 1 and to VREFN when BIT = 0; the N plate is
-* swapped, so the DAC level is v = +-(VREFP - VREFN) = +-FS and the loop subtracts sign(x2).
-* PMOS to VREFP (1.3 V, Vsg = 1.3 V), NMOS to VREFN (0.5 V, Vgs >= 1.12 V at 1.62 V): each
-* device sees a full overdrive at its own reference, so no transmission gate is needed.
-* Gate logic on VDDD: PMOS gate = NAND(level, P2D), NMOS gate = NOR(level, P2DB): both switches of
-* a plate are off outside p2d, and BIT changes only at the start of p1, while P2D is low.
-* Budget: refsw + top switch + reference source <= 1.5 ns on Cs1 = 1 pF.
-* Junction areas: ad=as=0.29*W, pd=ps=2*(W+0.29).
+* ----------------------------------------------------------------------------------------------
+* refsw.spice  one-bit reference switches of one DAC
+* ----------------------------------------------------------------------------------------------
+* NMOS bodies sit on VSSA, the one substrate net of the drawn integrator; sources on VSSD.
 .subckt refsw BSP BSN VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD VSSA
 * switches: PMOS 16/0.15 ~260 ohm at Vsg 1.3 V (ss_cold); NMOS 6/0.15 ~250 ohm at Vgs 1.12 V
 XSPU BSP GPU VREFP VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ P plate to VREFP (BIT=1)

@@ -1,11 +1,7 @@
-* sdm: second-order single-bit switched-capacitor delta-sigma modulator (top cell).
-* NTF = (1 - z^-1)^2, STF = z^-2; the quantizer evaluates at the rise of p1 on int2's held output
-* and BIT sets both DACs in the following p2. Differential full scale +-(VREFP - VREFN) = +-0.8 V.
-* Ports: VDDA/VSSA analog supply (OTAs, cmfb, bias, switches); VDDD/VSSD digital supply
-* (phase_gen, quantizer, reference-switch gates); VDDT1/VDDT2 the two OTA tails' supply pins,
-* tied to VDDA on the chip (separate so that the tail currents can be measured); LP = 1 selects
-* low-power mode (1.76 MHz clock, bias /8), PD = 1 powers down. LP changes only while PD = 1.
-* Plain C below are wire-load estimates for the schematic.
+* ----------------------------------------------------------------------------------------------
+* sdm.spice  second-order single-bit SC delta-sigma modulator
+* ----------------------------------------------------------------------------------------------
+* VDDT1 and VDDT2 feed the two OTA tails only; tie them to VDDA. LP changes only while PD = 1.
 .subckt sdm VDDA VSSA VDDD VSSD VINP VINN VREFP VREFN VCMI VCMO IBIAS CLK LP PD BIT BITB
 + VDDT1 VDDT2
 XPG CLK PD LP P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB VDDD VSSD phase_gen

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# __init__.py  measurements behind the bench post scripts
+# ----------------------------------------------------------------------------------------------
 """Measurements behind the sdm benches' post scripts.
 
 Every module raises MeasError, with a message that names the input at fault, when its input is

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# bitdensity.py  triangular-weighted bit density and its error
+# ----------------------------------------------------------------------------------------------
 """Triangular-weighted bit density of a single-bit stream, and its error against ideal.
 
 The specification's estimate: bits b_k = +1/-1, triangle weights w_k = min(k+1, N-k) for

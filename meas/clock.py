@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# clock.py  clock and power-down timing of a record
+# ----------------------------------------------------------------------------------------------
 """Clock and power-down timing of a bench record: PD release, clock edges after it, periods."""
 import numpy as np
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# cpu_table.py  CPU seconds of a sign-off run by bench
+# ----------------------------------------------------------------------------------------------
 """CPU seconds of every simulation of a sign-off run, a bench a row.
 
 Every deck ends with `rusage time`, which ngspice prints as `Total analysis time (seconds) = X`.

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# dc_table.py  DC transfer table of a sweep
+# ----------------------------------------------------------------------------------------------
 """The DC transfer as a table, from the printed lines of a dcsweep run.
 
 Reads lines `dcsweep CORNER lp=... level=...: level=L, density=D, dc_err_pct=E` and prints one row

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# decisions.py  quantizer decisions against the sign of int2
+# ----------------------------------------------------------------------------------------------
 """Quantizer decisions against the sign of int2's output at the moment of decision.
 
 The quantizer evaluates at each rise of P1 on int2's held output x2 and BIT holds the result

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# post_dcsweep.py  post script of the DC sweep bench
+# ----------------------------------------------------------------------------------------------
 """dcsweep: bit-density estimate at one DC level against ideal, from dcsweep.txt.
 
 Columns: time v(clk) v(pd) v(bit) v(lvl). BIT is sampled at each falling CLK edge after PD falls;

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# post_modulator.py  post script of the modulator bench
+# ----------------------------------------------------------------------------------------------
 """modulator: bit-density error at +-FS/2, power and quantizer decisions, from modulator.txt.
 
 Columns: time v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2. BIT is sampled at each falling

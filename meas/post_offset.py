@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# post_offset.py  post script of the offset bench
+# ----------------------------------------------------------------------------------------------
 """offset: input-referred offset from the bit density at zero input, from offset.txt.
 
 Columns: time v(clk) v(pd) v(bit). BIT is sampled at each falling CLK edge after PD falls; of 150

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# post_pd.py  post script of the power-down bench
+# ----------------------------------------------------------------------------------------------
 """pd: supply current in power-down, from pd.txt.
 
 Columns: time v(pd) itot (the sum of |I| of every counted source, A). idd_ua is the time-weighted

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# post_settle.py  post script of the int1 settling bench
+# ----------------------------------------------------------------------------------------------
 """int1_settle: settling and sampled charge of the first integrator, from settle.txt.
 
 Columns: time v(p2) v(rst) outd u vref v(bit). Each p2 phase high for longer than 200 ns after RST

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# post_wake.py  post script of the wake bench
+# ----------------------------------------------------------------------------------------------
 """wake: wake-up time of the OTA tail currents and integrator common modes, from wake.txt.
 
 Columns: time v(clk) v(pd) i1 i2 cm1 cm2. Per-period means between rising CLK edges after PD

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# postenv.py  signoff environment glue for post scripts
+# ----------------------------------------------------------------------------------------------
 """Glue for the post scripts: the signoff environment, printing figures, clean failure.
 
 signoff runs a post script in the project root with SIGNOFF_DIR (the run's folder), SIGNOFF_VDD

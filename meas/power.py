@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# power.py  average power over whole clock periods
+# ----------------------------------------------------------------------------------------------
 """Average of a power waveform over one or several time windows."""
 from meas import MeasError
 from meas.wavefile import integrate

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# settle.py  settling time and sampled charge of steps
+# ----------------------------------------------------------------------------------------------
 """Settling time of steps taken in stretched clock phases.
 
 For a phase from ts to te: initial = v(ts - lead), the value held before the phase, and final =

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# wake.py  wake-up time from per-clock means
+# ----------------------------------------------------------------------------------------------
 """Wake-up from power-down, judged on per-clock averages.
 
 After PD falls, each clock period between consecutive rising CLK edges gets its mean value

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# wavefile.py  ngspice wrdata reader, edges and integrals
+# ----------------------------------------------------------------------------------------------
 """Read ngspice wrdata files and find edges, samples and integrals in them.
 
 A file written under `set wr_singlescale` and `set wr_vecnames` holds a header line of column

@@ -159,6 +159,18 @@ made them and whether they come from the schematic, an extracted layout or the m
   outputs (a state-dependent load). Fix: inverters between the latch and a NOR SR latch, skewed so
   that a common dip of both outputs does not fire them.
 
+- **phase_gen cut from 214 to 129 transistors, all static** (R10, G2). Failures on the way:
+  a 13-transistor toggle flip-flop whose master sampled the slave's kept node stuck mid-rail at
+  ss_cold (1.11 V / 0.66 V), because a long-L keeper is barely weaker than a minimum device there
+  (39 % of its current); fix: one more inverter a stage, so every write comes from a driven node,
+  and keepers at L = 3 / 1 um. The QB inverter (P 0.84) could not overwrite a keeper at L = 1
+  (node at 0.65 V); fix: P 1.68 and keepers at L = 3. RST was released one clock early when PD fell
+  while CLK was high, since the counter's clock was low in PD and the release made an edge; fix:
+  the clock is taken from the phase gate x2 (high in PD), and the bench releases PD a second time
+  during CLK high (rows pg_rst_clocks_high_*). The wake bench at tt, fast mode, with only
+  phase_gen swapped: 62.7 s to 52.4 s of CPU (-16 %), 11185 to 10995 time points: the old cell did
+  not force extra points, so the saving follows the device count (470 to 385 MOS).
+
 ## Bias
 
 - **Tail currents short at ss_cold: 84 uA against 148 uA at tt** (wake bench, final of i1;
@@ -176,3 +188,25 @@ made them and whether they come from the schematic, an extracted layout or the m
   2.5 uA/um; its threshold is near 0.86 V). The OTA's current sources were sized and checked at
   every corner with this density (ota1_ac at ss_cold: gain 71 dB, op_err 3.7 mV); an LVT line would
   buy headroom if the output swing at 1.62 V proves short.
+
+## Layout of the first integrator
+
+- **Stale cells under the new drawing.** The script loaded .mag files of the same names left in
+  build/layout and drew over them, which shorted every net in extraction. Fix: the script deletes
+  build/layout/*.mag and *.gds before it draws.
+- **Sense resistors 1.2 % short in LVS** (290.49 against 294 um): six snaked segments of 49 um
+  extract 0.585 um shorter each. Fix: 49.585 um a segment (294.525 um).
+- **DRC.** MIM landing 0.55 um from the bottom plate and a 1.11 um unit gap (capm.2b_a, capm.11):
+  landing moved to l/2 + 1.75 um, unit pitch 14.5 um. via2 enclosure (pad 0.38 um), metal1 area
+  at the generator's gate pad, metal3 area on isolated via3 landings (pad 0.5 um).
+- **int1_settle at 200 ns on the extracted integ1, first placement.** A VINN track beside TSN
+  (12 fF) moved int1 by 0.5 mV when VIN stepped during p2 and put 1.5 % on the integrator's gain;
+  ordering the summing nets away from the inputs with VSSA shields brought the worst to about
+  48 ns. Left: the stacked leaves (about 600 um high, tracks up to 200 um) load OUTP/OUTN with
+  about 1 pF and VGP/VGN with 0.6 pF, unequal between P and N (VGP 587 fF, VGN 632 fF), so the
+  output common mode (40 ns) leaks into the differential output; a 0.2 mV glitch when VIN steps
+  lands on small steps. extracted int1_settle: 36.9 ns (ff_cold) to 198.7 ns (ss_cold).
+- **Leaves extracted alone in the modulator runs.** With the five drawn leaves extracted in the
+  sign-off configuration of the whole modulator, a 700-cycle tt run took 902 s of CPU against
+  about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there too. The leaves are
+  judged as drawn in the configuration of the drawn integrator only.
