@@ -206,6 +206,13 @@ made them and whether they come from the schematic, an extracted layout or the m
   about 1 pF and VGP/VGN with 0.6 pF, unequal between P and N (VGP 587 fF, VGN 632 fF), so the
   output common mode (40 ns) leaks into the differential output; a 0.2 mV glitch when VIN steps
   lands on small steps. extracted int1_settle: 36.9 ns (ff_cold) to 198.7 ns (ss_cold).
+- **Two more attempts on the same placement** (signoff run signoff/integ1.toml, extracted).
+  Metal4 columns placed so that each P net and its N twin mirror about the VSSA column: 35.2 ns
+  (ff_cold) to 198.7 ns (ss_cold), OUTP-VDDA still 65 fF against 25 fF for OUTN, because the
+  channel tracks keep their order and OUTP's always lands beside VDDA. VSSA shield tracks beside
+  every twin on top of that: 197.6-199.0 ns, and 10 % more area. Neither is kept; the script is
+  the first placement. The fix still to draw is a compact placement with the leaves side by side
+  and the channels mirrored too.
 - **Leaves extracted alone in the modulator runs.** With the five drawn leaves extracted in the
   sign-off configuration of the whole modulator, a 700-cycle tt run took 902 s of CPU against
   about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there too. The leaves are
