@@ -72,12 +72,13 @@ The table below holds the findings on the architecture.
      - int1 at ss_hot: GBW and the p2 switch path
      - high
      - GBW target 67 MHz at ss_hot; the p2 path budgeted
-     - int1_settle at every corner, ota1_ugf; met
+     - int1_settle at every corner, ota1_ugf; met on the schematic, unmet on the extracted
+       integ1 (signoff/pending)
    * - F10
      - CI time
      - high
      - lean phase_gen, forced time points at the decision, default trtol
-     - README CPU table from the last whole run
+     - README CPU table: 100 core-minutes, 22.6 min on 8 cores
    * - case 1
      - int1_settle without a defined final value
      - medium
@@ -153,7 +154,7 @@ The table below holds the findings on the first transistor circuit.
      - phase_gen 214 transistors, 62 % of the CPU time
      - high
      - at most 130 transistors, all static, done state a latch reset by PD
-     - phase_gen_tb rows at every corner and the crossing
+     - phase_gen_tb rows at every corner and the crossing; met with 129 transistors
    * - R11
      - pd bench never powered down after running
      - low
@@ -183,7 +184,7 @@ The table below holds the findings on the repairs and the revised plan.
      - dynamic counter nodes leak away at ff and 125 C
      - high
      - all-static phase_gen
-     - phase_gen_tb at the ff, 1.62 V, 125 C crossing
+     - phase_gen_tb at the ff, 1.62 V, 125 C crossing; met
    * - G3
      - the planted model fault has nothing to break
      - medium
@@ -198,7 +199,7 @@ The table below holds the findings on the repairs and the revised plan.
      - LVS of integ1 fails on two grounds that tap one substrate
      - high
      - refsw's NMOS bodies on VSSA
-     - make lvs, signoff/integ1.toml
+     - make lvs, signoff/integ1.toml; met (six cells match)
    * - G6
      - Ron window and finite-gain share of the sampler bound
      - low

@@ -34,80 +34,135 @@ Top cell `sdm` (cells/sdm.spice) ports: VDDA VSSA VDDD VSSD VINP VINN VREFP VREF
 CLK LP PD BIT BITB VDDT1 VDDT2. VDDT1/VDDT2 are the OTA tails' supply pins: tie them to VDDA; they
 are separate so that the tail currents can be measured. LP changes only while PD = 1.
 
-## Results
+## 1. Results
 
-Every figure below comes from the transistor schematics with estimated wire loads ("schematic"):
-nothing is drawn or extracted yet, and the model is not built. Figures are the worst over the
-corners (tt; ss_hot 1.62 V 125 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C) and modes the row
-names, from one whole `signoff run signoff/sdm.toml` (CI) on 2026-12-23; the corner and mode of the
-worst value are given.
+Every figure below comes from one whole CI run (`bash .ci/run` on a clean clone, empty HOME,
+2026-12-23): `signoff run signoff/sdm.toml` on the transistor schematics with estimated wire loads
+("schematic"), and `signoff run signoff/integ1.toml` on the drawn first integrator, extracted
+capacitance only ("extracted"). The model is not built. Each figure is the worst over the corners
+(tt; ss_hot 1.62 V 125 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C) and modes that the row
+names, with the corner and mode where it falls.
+
+The table below holds the specification's rows.
 
 | row | figure | limit | worst value (corner, mode) | view |
 |---|---|---|---|---|
-| ota1_gain | first-integrator OTA DC gain | >= 60 dB | 65.3 dB (ss_hot, low power) | schematic (spec: extracted) |
-| ota1_pm | its differential phase margin | >= 55 deg | 62.8 deg (ff_cold, fast) | schematic (spec: extracted) |
-| ota1_cm_pm | its common-mode loop margin | >= 45 deg | 59.6 deg (ss_cold, fast) | schematic (spec: extracted) |
-| ota2_pm | second-integrator OTA phase margin | >= 55 deg | 81.0 deg (ff_cold, fast) | schematic |
-| ota2_cm_pm | its common-mode loop margin | >= 45 deg | 64.5 deg (ss_cold, fast) | schematic |
-| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 22.8 ns (ss_cold) | schematic (spec: extracted) |
-| wake_fast | PD release to every tail current within 2 % | <= 1 us | 0.41 us (ss_cold) | schematic |
-| wake_low | the same, low-power mode | <= 4 us | 0.84 us (ss_cold) | schematic |
-| main_tt | bit-density error at +-FS/2, whole modulator | <= 1 % FS | 0.0044 % FS (tt) | schematic |
-| main_corners | the same at every corner | <= 1 % FS | 0.057 % FS (ss_cold, ff_cold) | schematic |
-| power_fast | whole-modulator power, fast | <= 4.6 mW | 1.81 mW (tt) | schematic |
-| power_low | whole-modulator power, low power | <= 0.6 mW | 0.262 mW (tt) | schematic |
-| pd_current | analog power-down current, CLK running | <= 1 uA | 0.045 uA (tt) | schematic |
-| pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 21.6 uA (ff_cold, 125 C), unmet (gates nothing) | schematic |
-| offset_mismatch (reported) | input offset under mismatch, 10 samples | +-8 mV (3 sigma) | 3 sigma 5.8 mV (tt, samples from -1.9 to +3.8 mV) | schematic |
-| sndr_fast, sndr_low | peak SNDR on the model | >= 78 dB | not built (signoff/pending) | model |
-| model_agree | model against transistors, DC estimate | <= 0.5 % FS | not built (signoff/pending) | model |
-| decim_* | sinc3 decimator bench, reset, flow | 0 failures, slack >= 0 | not built (signoff/pending) | logic |
+| ota1_gain | first-integrator OTA DC gain | >= 60 dB | 65.3 dB (ss_hot, low); 65.3 dB extracted (ss_hot, low) | schematic; extracted in integ1 |
+| ota1_pm | its differential phase margin | >= 55 deg | 63.0 deg (ff_cold, fast); 57.5 deg extracted (ff_cold, fast) | schematic; extracted in integ1 |
+| ota1_cm_pm | its common-mode loop margin | >= 45 deg | 62.6 deg (ss_cold, fast); 77.6 deg extracted (ss_cold, low) | schematic; extracted in integ1 |
+| ota2_pm | second-integrator OTA phase margin | >= 55 deg | 81.2 deg (ff_cold, fast) | schematic |
+| ota2_cm_pm | its common-mode loop margin | >= 45 deg | 67.0 deg (ss_cold, fast) | schematic |
+| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 25.7 ns (ss_cold); extracted 36.9-198.7 ns, unmet | schematic; extracted in integ1 |
+| wake_fast | PD release to every tail within 2 % | <= 1 us | 0.48 us (ss_hot) | schematic |
+| wake_low | the same, low-power mode | <= 4 us | 1.40 us (ss_cold) | schematic |
+| main_tt | bit-density error at +-FS/2 | <= 1 % FS | 0.013 % FS (tt) | schematic |
+| main_corners | the same at every corner | <= 1 % FS | 0.137 % FS (ff_cold) | schematic |
+| power_fast | whole-modulator power, fast | <= 4.6 mW | 1.93 mW (tt) | schematic |
+| power_low | whole-modulator power, low power | <= 0.6 mW | 0.278 mW (tt) | schematic |
+| pd_current | analog power-down current | <= 1 uA | 0.128 uA (tt) | schematic |
+| pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 20.5 uA (ff_cold, 125 C), unmet, gates nothing | schematic |
+| offset_mismatch (reported) | offset under mismatch, 10 samples | +-8 mV | 3 sigma -4.7 to +3.4 mV (tt) | schematic |
+| sndr_fast, sndr_low, model_agree | model rows | | not built (signoff/pending) | model |
+| decim_* | decimator bench, reset, flow | | not built (signoff/pending) | logic |
 
-The project's own rows (signoff/sdm.toml), from the same run: OTA bench operating point within
-6.7 mV of 0.6 V / 0.9 V (limit 50 mV); OTA1 loop crossing 59.1 MHz at ss_hot (>= 50 MHz, that is
-0.75 x 67 MHz); OTA supply 476 uA at tt (<= 500 uA); phase_gen non-overlap 1.69 ns (ff_cold) to
-2.56 ns (ss_hot) (>= 1.5, <= 3), early phases lead by 0.62 ns (>= 0.5), RST held 16 clocks (fast)
-and 8 (low power), 0.016 uA in power-down and 83 uA running at tt; quantizer decision 1.08 ns at
-1 mV (ss_cold, <= 3 ns).
+In the extracted integ1 the OTA rows lack their ss_cold fast-mode run, whose operating-point
+transient aborts ("timestep too small"); the other seven runs meet every OTA row. int1_settle on
+the extracted integ1 misses 30 ns at every corner after three placement attempts (the design
+notes), so the drawn first integrator is not signed off.
 
-CI time: 82 minutes on 8 cores (the run above), against an aim of 30. The five whole-modulator
-runs (700 clock cycles each, one core each, with all eight cores busy) set it: 45 to 52 minutes
-at tt, ss_hot, ss_cold and tt in low-power mode, and 79 minutes at ff_cold; the ten offset
-samples (150 cycles each) and every other bench ran beside them. The time step is held tight
-(trtol = 3) because looser settings gave wrong quantizer decisions (docs/design-notes.md); a
-leaner phase_gen (214 of the 430 transistors) is the first place to win time back. The run is
-about 400 core-minutes of simulation: on a machine with 2 cores it would pass CI's 120 minutes.
+The project's own rows (signoff/sdm.toml) from the same run are summarised below.
 
-## Set-up and use
+| rows | worst value (corner, mode) | limit |
+|---|---|---|
+| ota1_op, ota2_op | 6.7 mV (ss_hot, low) | <= 50 mV |
+| ota1_ugf | 59.6 MHz (ss_hot) | >= 50 MHz |
+| ota1_idd | 482 uA (tt) | <= 500 uA |
+| wrong_decisions | 0 in every run | 0 |
+| int1_sampler | 0.031 % (tt), 0.135 % at ff_cold, unmet (signoff/pending) | <= 0.05 % |
+| tail1/2_fast, tail1/2_low | 151.8 uA and 19.35 uA (ss_cold) | 143.1-175 uA, 17.99-21.99 uA |
+| sw_ron1, sw_ron2 | 1.56 kOhm (ss_cold); 0.50 kOhm at ff, 1.62 V, 125 C | <= 2 kOhm |
+| pg_nonoverlap | 1.71 ns (ff_cold) to 2.65 ns (ss_hot) | 1.5-3 ns |
+| pg_early, pg_skew, pg_edge | 0.66 ns, 0.092 ns, 0.40 ns | >= 0.5, <= 0.3, <= 0.5 ns |
+| pg_rst_clocks (also from a release in CLK high) | 16 fast, 8 low at every corner | 16, 8 |
+| pg_pd_idd, pg_idd_fast | 0.013 uA, 83 uA (tt) | <= 0.1 uA, <= 100 uA |
+| q_tdec, q_static | 1.08 ns (ss_cold), 19.6 nA (ss_hot) | <= 3 ns, <= 100 nA |
+| ota1_gain_aim, ota1_pm_aim (stretch) | 65.3 dB (ss_hot, low), 63.0 deg | >= 66 dB, >= 60 deg |
 
-Two commands do all set-up on a fresh machine with this project's tools (ngspice 45, the sky130A
-kit under PDK_ROOT, and `signoff`):
+The drawn integ1 passes DRC (KLayout and Magic, zero errors) and LVS (six cells match), and its
+planted layout fault (tests/faults/sense_res_contact.patch) is caught by LVS. Its picture is
+doc/integ1_layout.png.
+
+## 2. CPU time
+
+The whole CI run took 22 min 37 s on 8 cores. The table below gives the CPU minutes of each
+bench in that run, summed over its corners, modes, samples and fault reruns (ngspice's analysis
+time, printed by every deck and summed by meas/cpu_table.py).
+
+| bench | runs | CPU minutes | slowest run (min) |
+|---|---|---|---|
+| modulator (sdm) | 8 | 46.3 | 18.2 (ff_cold, fast) |
+| offset (sdm) | 10 | 17.7 | 1.9 |
+| int1_settle (integ1, extracted) | 4 | 8.1 | 2.3 |
+| phase_gen_tb (sdm) | 8 | 6.9 | 1.5 |
+| wake (sdm) | 8 | 6.0 | 1.3 |
+| int1_settle (sdm) | 4 | 5.2 | 1.3 |
+| ota1_ac (integ1, extracted) | 8 | 3.8 | 2.2 |
+| pd (sdm) | 5 | 2.4 | 0.5 |
+| quantizer_tb (sdm) | 4 | 1.6 | 0.4 |
+| ota1_ac (sdm, with the fault's reruns) | 16 | 1.4 | 0.1 |
+| ota2_ac (sdm) | 8 | 0.7 | 0.1 |
+| switch_ron (sdm) | 5 | 0.1 | 0.1 |
+| all | 88 | 100.1 | |
+
+That is within the 110 core-minutes budgeted once the first integrator is drawn, and no bench run
+reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The time step follows ngspice's
+default control: the whole-loop benches force time points at the quantizer's decision instead of
+tightening trtol (the design notes).
+
+## 3. Set-up and use
+
+Two commands do all set-up on a fresh machine with this project's tools (ngspice 45, Magic,
+Netgen and KLayout, the sky130A kit under PDK_ROOT, and `signoff`):
 
     make tran MODE=fast CORNER=tt      # the main job: the whole modulator on transistors
     bash .ci/run                       # installs what it uses, then passes the tests: make check
 
-`make check` is the test command: the measurement tests (pytest) and then `signoff run` on every
-configuration in signoff/. Other targets: `make wake MODE=fast|low CORNER=...`, `make settle
-CORNER=...`, `make ota MODE=... CORNER=...`, `make pd CORNER=...`, `make test`. MODE is fast or
-low; CORNER is one of the specification's corners (tt, ss_hot, ss_cold, ff_cold). A wrong name
-stops with a message that lists the valid ones. The model, the decimator and the drawn first
-integrator (`make sndr`, `make decim`, `make layout`, `make drc`, `make lvs`, `make pex`) are not
-built yet and say so.
+`make check` is the test command: the measurement tests (pytest), `make layout`, then
+`signoff run` on every configuration in signoff/. Other targets are listed in the table below.
 
-## signoff
+| target | what it runs |
+|---|---|
+| make wake MODE=fast\|low CORNER=... | power-down release, tail currents |
+| make settle CORNER=... | first-integrator settling and sampled charge |
+| make ota MODE=... CORNER=... | OTA loops (ota1_ac, ota2_ac) |
+| make pd CORNER=... | power-down current after the loop has run |
+| make layout, make drc, make lvs | the drawn first integrator, its DRC and LVS |
+| make pex CORNER=... | int1_settle on the extracted integ1 |
+| make crossings | each block's shortest bench at the crossings (outside CI) |
+| make dcsweep CORNER=... | the whole modulator at seven DC levels (outside CI) |
+| make test | the measurement tests |
+
+MODE is fast or low; CORNER is one of the specification's corners (tt, ss_hot, ss_cold,
+ff_cold). A wrong name stops with a message that lists the valid ones. `make sndr` and
+`make decim` are not built yet and say so.
+
+## 4. signoff
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
 `signoff run signoff/sdm.toml` runs every bench at every corner and mode the specification names,
 holds each figure to the locked limits (signoff/sdm.limits.toml, a copy of the specification's
 file that signoff compares with the lock itself), plants the faults of tests/faults/, and ends
-with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, the list of what is not met or not built yet, each row with its reason.
+with one line. `signoff run signoff/integ1.toml` does the same for the drawn first integrator,
+with DRC, LVS and extraction. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in signoff/pending, the list of what is not met or not built yet, each row
+with its reason. Both configurations end SIGNOFF OPEN today.
 
-## Layout of the project
+## 5. Layout of the project
 
     cells/     one block a file, hand-written SPICE (leaf blocks, and the parents integ1, integ2, sdm)
-    benches/   plain ngspice decks run by signoff (sources.inc and sdm_bench.inc: the bench sources)
+    benches/   plain ngspice decks run by signoff; crossings.toml for the runs outside CI
+    layout/    integ1.tcl (Magic script over the kit's generators), plot.py (the layout picture)
     meas/      the Python measurements behind the benches' post scripts (numpy)
-    signoff/   sdm.toml (benches, the project's rows, faults), sdm.limits.toml (locked), pending
+    signoff/   sdm.toml, integ1.toml, sdm.limits.toml (locked), pending
     tests/     pytest tests of meas/; cases/ (self-written inputs), faults/ (planted bugs)
-    docs/      design notes (failures, causes, fixes) and the design-review table
+    doc/       design notes (failures, causes, fixes), the design-review table, the layout picture

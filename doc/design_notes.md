@@ -217,3 +217,26 @@ made them and whether they come from the schematic, an extracted layout or the m
   sign-off configuration of the whole modulator, a 700-cycle tt run took 902 s of CPU against
   about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there too. The leaves are
   judged as drawn in the configuration of the drawn integrator only.
+
+## Crossings and DC transfer (outside CI)
+
+- **Crossings** (`make crossings`, schematic, each block's shortest bench): at ss, 1.62 V,
+  -40 C (ss_cold) and at ss devices with low R and C every row of the mode held. At ff, 1.62 V,
+  125 C the low-power wake took 5.95 us against 4 us, OTA1 gain fell to 60.2 dB (60 dB binding)
+  and the quantizer leaked 432 nA against the project's 100 nA. At ff devices with high R and C the
+  sampler figure read 0.103 %. Not mended yet: each stands in signoff/pending.
+- **DC transfer** (`make dcsweep`, schematic, 350 cycles a level): every level from -3/4 to +3/4 FS
+  lies within 0.029 % FS of ideal at tt and within 0.047 % FS at ss_cold (worst at -3/4 FS), so
+  the mid-rail levels that the two specification points avoid show no dead zone.
+
+The table below gives the estimate against ideal at each level, in % FS.
+
+| level (FS) | tt | ss_cold |
+|---|---|---|
+| -0.75 | -0.0110 | -0.0464 |
+| -0.50 | -0.0132 | -0.0221 |
+| -0.25 | -0.0066 | -0.0155 |
+| 0 | 0.0000 | 0.0000 |
+| +0.25 | -0.0022 | +0.0243 |
+| +0.50 | -0.0044 | +0.0221 |
+| +0.75 | +0.0287 | +0.0375 |
