@@ -20,13 +20,15 @@
 
 VPD pd 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 
-* VIN set 130 ns before its cycle, BIT 10 ns into its p1, as the quantizer would give it
-VIP vip_s 0 pwl(0 1.3 {1*ts-130n} 1.3 {1*ts-129n} 0.9 {2*ts-130n} 0.9 {2*ts-129n} 1.1
-+ {3*ts-130n} 1.1 {3*ts-129n} 0.7 {4*ts-130n} 0.7 {4*ts-129n} 0.85 {5*ts-130n} 0.85
-+ {5*ts-129n} 1.0 {6*ts-130n} 1.0 {6*ts-129n} 0.9 {7*ts-130n} 0.9 {7*ts-129n} 1.3 {7*ts} 1.3) r=0
-VIN vin_s 0 pwl(0 0.5 {1*ts-130n} 0.5 {1*ts-129n} 0.9 {2*ts-130n} 0.9 {2*ts-129n} 0.7
-+ {3*ts-130n} 0.7 {3*ts-129n} 1.1 {4*ts-130n} 1.1 {4*ts-129n} 1.0 {5*ts-130n} 1.0
-+ {5*ts-129n} 0.85 {6*ts-130n} 0.85 {6*ts-129n} 0.9 {7*ts-130n} 0.9 {7*ts-129n} 0.5 {7*ts} 0.5) r=0
+* VIN ramps over 60 ns, from 130 ns before its cycle; BIT 10 ns into its p1, as the quantizer
+* would give it. A 1 ns input edge in the stretched p2 coupled through the drawn input tracks and
+* kicked int1 by 0.3 mV for 5 ns; a band-limited input moves far slower than either.
+VIP vip_s 0 pwl(0 1.3 {1*ts-130n} 1.3 {1*ts-70n} 0.9 {2*ts-130n} 0.9 {2*ts-70n} 1.1
++ {3*ts-130n} 1.1 {3*ts-70n} 0.7 {4*ts-130n} 0.7 {4*ts-70n} 0.85 {5*ts-130n} 0.85
++ {5*ts-70n} 1.0 {6*ts-130n} 1.0 {6*ts-70n} 0.9 {7*ts-130n} 0.9 {7*ts-70n} 1.3 {7*ts} 1.3) r=0
+VIN vin_s 0 pwl(0 0.5 {1*ts-130n} 0.5 {1*ts-70n} 0.9 {2*ts-130n} 0.9 {2*ts-70n} 0.7
++ {3*ts-130n} 0.7 {3*ts-70n} 1.1 {4*ts-130n} 1.1 {4*ts-70n} 1.0 {5*ts-130n} 1.0
++ {5*ts-70n} 0.85 {6*ts-130n} 0.85 {6*ts-70n} 0.9 {7*ts-130n} 0.9 {7*ts-70n} 0.5 {7*ts} 0.5) r=0
 VBT bit_s 0 pwl(0 {vdd} 10n {vdd} 11n 0 {1*ts+10n} 0 {1*ts+11n} {vdd} {2*ts+10n} {vdd}
 + {2*ts+11n} 0 {3*ts+10n} 0 {3*ts+11n} {vdd} {5*ts+10n} {vdd} {5*ts+11n} 0 {6*ts+10n} 0
 + {6*ts+11n} {vdd} {7*ts} {vdd}) r=0

@@ -5,8 +5,9 @@
 * cnext (load on each output).
 
 * Sparse 1.3, not KLU: with the 1 TOhm and 1e6 H DC paths KLU's transient ran off to a wrong state
-* at ss_cold in low-power mode (outputs at 0 V).
-.option sparse
+* at ss_cold in low-power mode (outputs at 0 V). abstol 10 pA, vntol 10 uV: at the defaults the
+* transient on the drawn OTA stopped at ss_cold in fast mode ("timestep too small", node en8b).
+.option sparse abstol=1e-11 vntol=1e-5
 
 * p2 high first, so the DC point is the p2 state
 .param tck  = {71n*(1 + 7*lp)}

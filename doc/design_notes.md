@@ -213,6 +213,26 @@ made them and whether they come from the schematic, an extracted layout or the m
   every twin on top of that: 197.6-199.0 ns, and 10 % more area. Neither is kept; the script is
   the first placement. The fix still to draw is a compact placement with the leaves side by side
   and the channels mirrored too.
+- **The drawn OTA's AC bench stopped at ss_cold in fast mode** ("timestep too small" at node
+  en8b, 178.5 ns into the transient that sets the operating point; gear integration too). KLU got
+  through but had put the low-power schematic run at ss_cold into a wrong state before; sparse 1.3
+  with abstol 10 pA and vntol 10 uV gets through on every run. Rerun of all 24 OTA runs (ota1_ac
+  and ota2_ac on the schematic, ota1_ac on the drawn OTA, four corners, both modes): the schematic
+  figures are unchanged to the printed digits (PM 63.0 deg at ff_cold, CM PM 62.6 deg at ss_cold),
+  and the drawn OTA at ss_cold, fast mode, reads 71.0 dB, 72.8 deg and CM PM 58.4 deg.
+- **A 1 ns input edge inside the stretched p2 read as settling** (extracted int1_settle at ss_cold,
+  198.7 ns). The bench changed VIN by 0.4 V per side in 1 ns, 130 ns before the next cycle, and
+  the drawn input tracks kicked int1's output by 0.3 mV for about 5 ns, outside the 0.1 % band of
+  the small steps. The input of the modulator is band-limited (a full-scale 16 kHz tone moves
+  45 V/ms): the bench now ramps VIN over 60 ns, and the same run reads 60.2 ns, whose cause is
+  the next note.
+- **Slow common mode seen differentially on the drawn integ1.** Inside a stretched p2 int1's output
+  common mode moves 10-40 mV after 30 ns (schematic and drawn alike, ss_cold), and the virtual
+  grounds follow through Ci1. The drawn virtual grounds are not balanced (vgp 587 fF, vgn 632 fF;
+  vgp-OUTN 229.6 fF against vgn-OUTP 245.6 fF, VCMO 0.5 against 14.2 fF), so part of that move
+  lands differentially on Ci1: 41-60 ns at ss_cold and 36.9 ns at ff_cold on the extracted integ1,
+  against 25.7 and 13.7 ns on the schematic. Minimum regular-Vt switches of the cmfb at 0.9 V were
+  suspected; LVT NMOS there left the wander as it was (scratch run, schematic, ss_cold).
 - **Leaves extracted alone in the modulator runs.** With the five drawn leaves extracted in the
   sign-off configuration of the whole modulator, a 700-cycle tt run took 902 s of CPU against
   about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there too. The leaves are
