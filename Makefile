@@ -5,6 +5,11 @@
 #   make settle CORNER=...                                      first integrator settling
 #   make ota CORNER=... MODE=...                                OTA loops (ota1_ac, ota2_ac)
 #   make pd CORNER=...                                          power-down current
+#   make sndr MODE=fast|low CORNER=...                          model: spectrum, SNDR vs amplitude
+#   make sweep CORNER=...                                       model: SNDR over the 14 tones
+#   make decim                                                  decimator bench and reset test
+#   make flow                                                   decimator through the stock flow
+#   make layout | drc | lvs | pex CORNER=...                    the drawn first integrator
 #   make crossings                                              block benches at the crossings
 #   make dcsweep CORNER=...                                     modulator at seven DC levels
 #   make test                                                   the measurement tests (pytest)
@@ -30,10 +35,10 @@ LP_fast := 0
 LP_low := 1
 
 .PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout drc lvs pex \
-	crossings dcsweep
+	crossings dcsweep sweep
 
 help:
-	@sed -n '3,14p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,19p' Makefile | sed 's/^# \{0,1\}//'
 
 check-mode:
 	@if [ -z "$(filter $(MODE),$(MODES))" ] || [ "$(words $(MODE))" != 1 ]; then \
@@ -92,9 +97,43 @@ check: test layout
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 2; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
 
-# parts of the specification not built yet (listed in signoff/pending)
-sndr decim:
-	@echo "error: 'make $@' is not built yet: the model and decimator are open items in signoff/pending" >&2; exit 2
+# ---- the model: spectrum and SNDR against amplitude (make sndr), SNDR over the 14 tones of F1
+# (make sweep). The plots are drawn even when a row misses; signoff's status is make's.
+sndr: check-mode check-corner
+	@st=0; signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
+	  $(PYTHON) meas/sndr_plot.py build/sim/model-$(CORNER) $(MODE) --out build/sim/sndr-$(CORNER) && exit $$st
+
+sweep: check-corner
+	@st=0; test -f build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params || \
+	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
+	  $(PYTHON) meas/tone_sweep.py build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params \
+	  build/sim/sweep-$(CORNER) -j 2 && exit $$st
+
+# ---- sinc3 decimator: the model's bitstream against a convolution (Verilator), unknown bits
+# after PD (Icarus), the stock flow at slow and fast (flow/run.sh, in build/flow)
+MODEL_SV ?= model/sdm_model.sv
+MODEL_PARAMS ?= model/ideal.params
+DECIM ?= build/decim
+
+.PHONY: decim-bench decim-reset flow
+
+decim: decim-bench decim-reset
+
+decim-bench:
+	@test -f $(MODEL_SV) || { echo "error: no model $(MODEL_SV) (set MODEL_SV)" >&2; exit 2; }
+	@mkdir -p $(DECIM)
+	@verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-TIMESCALEMOD --top-module decim_tb \
+	  -Mdir $(DECIM)/obj -o decim_tb rtl/decim_sinc3.sv $(MODEL_SV) tb/decim_tb.sv \
+	  > $(DECIM)/verilator.log 2>&1 || { tail -20 $(DECIM)/verilator.log >&2; exit 1; }
+	$(DECIM)/obj/decim_tb $(if $(MODEL_PARAMS),+params=$(MODEL_PARAMS))
+
+decim-reset:
+	@mkdir -p $(DECIM)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(DECIM)/decim_reset.vvp rtl/decim_sinc3.sv tb/decim_reset_tb.sv
+	vvp -n $(DECIM)/decim_reset.vvp
+
+flow:
+	bash flow/run.sh
 
 # ---- drawn first integrator (layout/integ1.tcl writes build/layout/*.mag and integ1.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -28,9 +28,9 @@ The table below holds the findings on the architecture.
    * - F1
      - Peak SNDR of a one-bit MOD2 at OSR 88 is 77.2-78.4 dB ideal; 78 dB sits on the ceiling
      - high
-     - the SNDR rows stand pending with this analysis; three attempts are to be recorded with the
-       model
-     - model bench, not built (signoff/pending)
+     - the SNDR rows stand pending with this analysis and three recorded attempts
+     - model bench: 75.9-76.9 dB over the corners, ideal parameters 78.27 dB median over the
+       tones (test); unmet, open in signoff/pending
    * - F2
      - a transmission gate at mid-rail has neither device on at ss_cold
      - high
@@ -67,7 +67,7 @@ The table below holds the findings on the architecture.
      - model leak 5 times too large
      - medium
      - p and g as in the architecture
-     - model test, not built
+     - model test: A0 = 60 dB against the difference equations within 0.002 % FS; met
    * - F9
      - int1 at ss_hot: GBW and the p2 switch path
      - high
@@ -87,8 +87,8 @@ The table below holds the findings on the architecture.
    * - case 2
      - an open SNDR tone lets harmonics fall out of band
      - low
-     - tones fixed before the first attempt: at most 16 kHz fast, 2 kHz low power
-     - with the model rows, not built
+     - tones fixed before the first attempt: bin 73 of 2^16, 15.68 kHz fast, 1.96 kHz low power
+     - model bench and make sndr; kept for all attempts
 
 3. Review of the first circuit
 ==============================
@@ -113,8 +113,8 @@ The table below holds the findings on the first transistor circuit.
      - int1_settle blind to a wrong sampled charge
      - high
      - each move between settled finals against -a1 (u - v), one common gain fitted out
-     - row int1_sampler (0.05 %): met at tt, ss_hot, ss_cold; 0.136 % at ff_cold, open in
-       signoff/pending
+     - row int1_sampler (0.05 %): met at tt, ss_hot, ss_cold; 0.134 % at ff_cold after three
+       recorded attempts (a BIT-following charge at P2's fall), open in signoff/pending
    * - R3
      - bias 43 % short at ss_cold
      - high
@@ -179,7 +179,7 @@ The table below holds the findings on the repairs and the revised plan.
      - CPU budget cannot hold with a second transistor run for the model
      - high
      - the model's DC comparison rides in the modulator bench; time points cut
-     - README CPU table
+     - modulator bench prints dc_diff_pct (0.035 % FS at tt); README CPU table
    * - G2
      - dynamic counter nodes leak away at ff and 125 C
      - high
@@ -189,7 +189,7 @@ The table below holds the findings on the repairs and the revised plan.
      - the planted model fault has nothing to break
      - medium
      - plant it in an undrawn leaf, caught by a derived-parameter row
-     - with the model, not built
+     - Cs2a of three units in int2_caps, caught by row model_a2 (a2 0.75 against 0.5 +- 3 %)
    * - G4
      - a tail bound relative to tt cannot be judged at other corners
      - medium

@@ -115,3 +115,19 @@ def integrate(t, y, t0, t1):
     tw = np.concatenate(([t0], t[inside], [t1]))
     yw = np.concatenate((sample(t, y, [t0]), y[inside], sample(t, y, [t1])))
     return float(np.sum(np.diff(tw) * (yw[1:] + yw[:-1]) / 2))
+
+
+def find_one(folder, name):
+    """The one file `name` in a run folder or below it (or the folder itself, if it is that file)."""
+    folder = Path(folder)
+    if folder.is_file() and folder.name == name:
+        return folder
+    if not folder.is_dir():
+        raise MeasError(f"no run folder {folder}")
+    found = sorted(folder.rglob(name))
+    if not found:
+        raise MeasError(f"no {name} in {folder} or below it")
+    if len(found) > 1:
+        raise MeasError(f"{len(found)} files {name} below {folder}: name one run")
+    return found[0]
+

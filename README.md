@@ -122,7 +122,8 @@ tightening trtol (the design notes).
 ## 3. Set-up and use
 
 Two commands do all set-up on a fresh machine with this project's tools (ngspice 45, Magic,
-Netgen and KLayout, the sky130A kit under PDK_ROOT, and `signoff`):
+Netgen and KLayout, Verilator and Icarus Verilog, OpenROAD with Yosys and the stock flow in
+FLOW_HOME, the sky130A kit under PDK_ROOT, and `signoff`):
 
     make tran MODE=fast CORNER=tt      # the main job: the whole modulator on transistors
     bash .ci/run                       # installs what it uses, then passes the tests: make check
@@ -138,13 +139,17 @@ Netgen and KLayout, the sky130A kit under PDK_ROOT, and `signoff`):
 | make pd CORNER=... | power-down current after the loop has run |
 | make layout, make drc, make lvs | the drawn first integrator, its DRC and LVS |
 | make pex CORNER=... | int1_settle on the extracted integ1 |
+| make sndr MODE=... CORNER=... | the model at that corner: spectrum and SNDR against amplitude (PNG) |
+| make sweep CORNER=... | the model's peak SNDR at each of the 14 test tones (table, PNG) |
+| make decim | the decimator's bench (Verilator, the model's bitstream) and reset test (Icarus) |
+| make flow | the decimator through the stock flow, slack at slow and fast, violations |
 | make crossings | each block's shortest bench at the crossings (outside CI) |
 | make dcsweep CORNER=... | the whole modulator at seven DC levels (outside CI) |
 | make test | the measurement tests |
 
 MODE is fast or low; CORNER is one of the specification's corners (tt, ss_hot, ss_cold,
-ff_cold). A wrong name stops with a message that lists the valid ones. `make sndr` and
-`make decim` are not built yet and say so.
+ff_cold). A wrong name stops with a message that lists the valid ones. `make sndr` exits
+non-zero while the SNDR rows are unmet, after drawing its plots.
 
 ## 4. signoff
 
@@ -162,7 +167,13 @@ with its reason. Both configurations end SIGNOFF OPEN today.
     cells/     one block a file, hand-written SPICE (leaf blocks, and the parents integ1, integ2, sdm)
     benches/   plain ngspice decks run by signoff; crossings.toml for the runs outside CI
     layout/    integ1.tcl (Magic script over the kit's generators), plot.py (the layout picture)
-    meas/      the Python measurements behind the benches' post scripts (numpy)
+    benches/   also model_bench.py and modulator_bench.py, the command benches of the model
+    model/     sdm_model.sv (real-number behavioural model), ideal.params
+    rtl/       decim_sinc3.sv (sinc3 decimator by 88)
+    tb/        model_tb.sv, decim_tb.sv (Verilator), decim_reset_tb.sv (Icarus)
+    flow/      the decimator through the stock OpenROAD flow (config.mk, constraint.sdc, run.sh)
+    meas/      the Python measurements behind the benches (numpy), SNDR and plots
     signoff/   sdm.toml, integ1.toml, sdm.limits.toml (locked), pending
     tests/     pytest tests of meas/; cases/ (self-written inputs), faults/ (planted bugs)
-    doc/       design notes (failures, causes, fixes), the design-review table, the layout picture
+    doc/       datasheet, design notes (failures, causes, fixes), the design-review table,
+               the curves and their generator plots.py, the layout picture

@@ -77,10 +77,29 @@ made them and whether they come from the schematic, an extracted layout or the m
   start from an arbitrary state within about 0.07 FS, which a delta-sigma loop forgets within its
   50 settling cycles. The decision count skips the reset cycles for this reason.
 - **Sampled charge off by up to 0.44 mV at ff_cold** (int1_settle, schematic, sampler_pct
-  0.136 % against the project's 0.05 %; tt 0.031 %, ss_hot 0.005 %, ss_cold 0.007 %). The worst
-  move is the one that samples 0.85/1.0 V just after the plates sat at the opposite references.
-  Fitting a separate DAC gain and an offset leaves 0.51 mV, and reltol = 1e-5 leaves 0.136 %, so
-  it is neither a linear DAC error nor numerical. Open: it stands in signoff/pending.
+  0.134 % against the project's 0.05 %; tt 0.029 %, ss_hot 0.005 %, ss_cold 0.007 %). Charge
+  bookkeeping on the summing island (scratch runs with the plates and virtual grounds saved):
+  the voltage sampled on Cs1 is right to 0.2 mV, and the island keeps its charge inside each
+  phase. The error enters when P2 falls: the top-plate switch lets go while the bottom plates
+  still sit on the references, one through refsw's PMOS to VREFP and the other through its NMOS
+  to VREFN; the switch's gate edge pulls each plate through Cs1 by a different amount (46 mV
+  and 14 mV at ff_cold), so its channel charge splits unequally and the virtual grounds jump
+  5 mV differentially. The error of each move thus follows the previous BIT: +0.26 mV after a 0,
+  -0.23 mV after a 1 at ff_cold (0.06 mV at tt), which one gain cannot fit; the move that
+  samples 0.85/1.0 V after two equal bits is the worst. Removing the reset gates on the
+  virtual grounds or on the outputs changed nothing. Attempts (int1_settle, schematic; each
+  sized in a scratch copy of the netlist):
+  1. refsw's PMOS 16 -> 32 um: 0.060 % at ff_cold. Short: the PMOS path is still the softer.
+  2. refsw's PMOS 48 um with its NAND drivers 3x: 0.013 % at ff_cold, 0.011 % at ss_cold,
+     0.021 % at tt, but int1_settle 34.0 ns at ss_hot and 30.5 ns at ss_cold, against 30 ns:
+     the larger switch draws more charge from the reference pin, whose 50 ns recovery (50 Ohm,
+     1 nF) then sits outside the band of the small steps. It breaks a specification row.
+  3. refsw's PMOS 32 um and the top-plate switch 8 -> 4 um: 0.018 % at ff_cold, but
+     int1_settle 31.4 ns at ss_hot (same cause, and the top-plate switch's resistance).
+  Also tried: P2's falling edge slower (pull-down 6 -> 1 um): 0.194 %; faster (16 um): 0.119 %.
+  The row stays pending. Next: an LVT NMOS beside each VREFP PMOS (gated by the opposite
+  plate's NOR), which lowers that path's resistance where it matters (ff) and cancels part of
+  the PMOS's own charge without widening it.
 
 ## Quantizer and simulation accuracy
 
@@ -233,6 +252,16 @@ made them and whether they come from the schematic, an extracted layout or the m
   lands differentially on Ci1: 41-60 ns at ss_cold and 36.9 ns at ff_cold on the extracted integ1,
   against 25.7 and 13.7 ns on the schematic. Minimum regular-Vt switches of the cmfb at 0.9 V were
   suspected; LVT NMOS there left the wander as it was (scratch run, schematic, ss_cold).
+- **Attempt 4: every leaf drawn as an exact mirror image** (a P half left of a centre line and
+  its mirror on the right, metal4 columns as a bus around the centre, P/N tracks crossing at
+  the centre). The twins matched to 0.2 fF (vgp and vgn 508.9 and 508.8 fF; OUTP and OUTN
+  within 1.2 fF), DRC clean, LVS matched, the OTA's PM 58.5 deg at ff_cold. But extracted
+  int1_settle read 57.7 ns at ff_cold, 64.7 at ss_cold, 58.6 at tt and 64.0 at ss_hot, the worst
+  on the move that samples 0.85/1.0 V after two equal bits. Its tail, about 0.3 mV, follows BIT:
+  some 60 % at 30 ns is the reference pin recovering (50 ns), the rest is slower than 200 ns and
+  comes with the parasitic capacitors (13.8 ns with all of them deleted); the bus about 120 um
+  wide added some 80 fF to each clock net and to VCMO. The first placement is kept (36.9 ns at
+  ff_cold); the same BIT-following charge as the sampler note above is the next suspect.
 - **Leaves extracted alone in the modulator runs.** With the five drawn leaves extracted in the
   sign-off configuration of the whole modulator, a 700-cycle tt run took 902 s of CPU against
   about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there too. The leaves are
@@ -260,3 +289,34 @@ The table below gives the estimate against ideal at each level, in % FS.
 | +0.25 | -0.0022 | +0.0243 |
 | +0.50 | -0.0044 | +0.0221 |
 | +0.75 | +0.0287 | +0.0375 |
+
+## Model and decimator
+
+- **Peak SNDR misses 78 dB on the model** (`signoff sim signoff/sdm.toml model`, each corner's
+  parameters; tone at bin 73 of 2^16 in each mode, 15.68 kHz fast and 1.96 kHz low, fixed before
+  the first run): 76.12 dB fast and 76.44 dB low at tt, 76.45/75.86 dB at ss_hot, 75.92/76.89 dB at ss_cold, 76.30/76.49 dB
+  at ff_cold. The noise at int1 is an estimate from .noise with flicker and from kT/C: 281 uV a
+  clock at tt, of which kT/C 129 uV, OTA1 white 129 uV and OTA1 flicker 214 uV (its in-band power
+  as white noise). With ideal parameters the model gives the ideal loop's ceiling, median
+  78.27 dB over the 14 tones of F1 (tests/test_model.py). Attempts on sndr_fast at tt (model
+  runs with the tt parameter file, noise at int1 rescaled as each change would give it; the
+  circuits themselves are not redrawn):
+  1. The loop as built: 76.12 dB at -3.5 dBFS.
+  2. Cs1 = 2 pF with OTA1 scaled 2x (kT/C, white and flicker power halved; 199 uV): 76.48 dB.
+  3. A lower-flicker OTA1 (input pair area 4x, flicker power /4; 212 uV): 76.40 dB; with 2.
+     as well (150 uV): 76.20 dB.
+  Why they fall short: with no noise at int1 or int2 the same tone and parameters reach
+  77.46 dB at -5 dBFS, and three noise seeds move a peak by up to 0.8 dB; the specified loop
+  sits on its ceiling (F1), so noise that costs even 1 dB leaves it below 78 dB. The rows stay
+  pending with these figures; a tri-level quantizer is the way past the ceiling.
+- **A planted fault that moves a model figure.** int2_caps is an undrawn leaf, so a slip in its
+  unit count (Cs2a of three units, tests/faults/int2_cs2a_units.patch) moves a2 from 1/2 to 3/4
+  in the model bench, which reads the capacitors from the netlist; the project row model_a2
+  holds a2 within 3 % of 1/2 (0.500 at tt as built).
+- **Decimator.** rtl/decim_sinc3.sv against a direct convolution of the model's bitstream
+  (tb/decim_tb.sv, Verilator): 0 failures in 290 outputs; a third integrator one bit short
+  (tests/faults/decim_short_integrator.patch) gives 151. Removing the reset of any one of the
+  12 registers, one at a time in scratch copies, gives from 4 to 24131 unknown bits in the
+  Icarus reset test; as built, 0. The stock flow (sky130hd, 70 ns clock, 5 % derate, slow and
+  fast Liberty): setup slack 48.7 ns slow and 53.6 ns fast, hold slack 0.82 and 0.23 ns, no
+  routing or antenna violation, 4.3 CPU-minutes.

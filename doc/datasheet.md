@@ -1,0 +1,137 @@
+# sdm: second-order delta-sigma modulator, SKY130 1.8 V
+
+## 1. Description
+
+sdm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on
+SKY130 1.8 V devices, for the telemetry path of a power-management chip. It converts rail voltages
+and sense-resistor currents in bursts and is powered down between them. Two modes are selected by
+pin: fast (14.08 MHz clock, 80 kHz band, OSR 88) and low power (1.76 MHz, 10 kHz, every bias current
+cut to one eighth). Every bias line is cut into eight segments, so a mode change scales current and
+gate capacitance together, and a reset hold after power-down release starts both common-mode loops
+at their steady state.
+
+The loop is CIFB with NTF = (1 - z^-1)^2: two delaying integrators with bottom-plate sampling on
+MIM capacitors (a1 = b1 = 1/4, a2 = 1/2, b2 = 1/4), two-stage Miller OTAs with switched-capacitor
+common-mode loops, a StrongARM quantizer with an SR latch and one-bit reference switches. A sinc3
+decimator by 88 (rtl/decim_sinc3.sv) turns the bitstream into 21-bit words.
+
+```
+            CLK, PD, LP ─► phase_gen ─► P1 P1D P2 P2D, RST
+ VINP/VINN ─► integ1 ─► integ2 ─► quantizer ─► BIT/BITB ─► decim_sinc3 ─► DOUT[20:0], STB, VALID
+ VREFP/VREFN ─► refsw (in each integrator, level chosen by BIT)
+ IBIAS, LP, PD ─► bias ─► VBP/VBPX (1 + 7 segments of every PMOS source)
+```
+
+## 2. Pins
+
+The analog macro `sdm` (cells/sdm.spice) has the pins below.
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply and ground (1.62-1.98 V) |
+| VDDD, VSSD | supply | phase generator, quantizer latch and reference-switch drivers |
+| VDDT1, VDDT2 | supply | OTA tail supplies of integ1 and integ2; tie to VDDA |
+| VINP, VINN | input | differential input, common mode 0.9 V, +-0.8 V differential full scale |
+| VREFP, VREFN | input | references, 1.3 V and 0.5 V, decoupled at the pin |
+| VCMI, VCMO | input | virtual-ground and output common-mode levels, 0.6 V and 0.9 V |
+| IBIAS | input | 10 uA bias current into the pin |
+| CLK | input | 14.08 MHz (LP = 0) or 1.76 MHz (LP = 1) |
+| LP | input | low-power mode; change only while PD = 1 |
+| PD | input | power-down, active high |
+| BIT, BITB | output | bitstream, valid from the rising CLK edge after each decision |
+
+The decimator `decim_sinc3` has the ports below.
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | the modulator's clock |
+| PD | input | synchronous reset, active high |
+| BIT | input | the modulator's BIT (1 counts +1, 0 counts -1) |
+| DOUT[20:0] | output | two's complement; a constant +1 input reads +88^3 = 681472 |
+| STB | output | high for one clock with each new DOUT, every 88 clocks |
+| VALID | output | asserted with the third output after PD falls, then held |
+
+## 3. Operating conditions
+
+The design is simulated at the corners below (kit models, junction areas on every device).
+
+| corner | process | supply | temperature | passives |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_hot | slow | 1.62 V | 125 C | high R and C |
+| ss_cold | slow | 1.62 V | -40 C | high R and C |
+| ff_cold | fast | 1.98 V | -40 C | low R and C |
+
+The benches drive every input through a real source impedance: references through 50 ohm with
+1 nF at the pin, inputs through 100 ohm, the clock through 50 ohm with 1 ns edges, IBIAS from a
+PMOS mirror.
+
+## 4. Electrical characteristics
+
+Each figure below names its run and view: "schematic" is the transistor netlist with estimated
+wire loads (`signoff run signoff/sdm.toml`), "extracted" is the drawn first integrator with its
+extracted capacitance (`signoff run signoff/integ1.toml`), "model" is the real-number model with
+the parameters that the block benches derive at that corner. Minimum and maximum are over the four
+corners and the modes that the row names; limits are the specification's.
+
+| parameter | limit | min | typ (tt) | max | unit | view |
+|---|---|---|---|---|---|---|
+| OTA1 DC gain | >= 60 | 65.3 | 69.7 | 71.0 | dB | schematic |
+| OTA1 phase margin | >= 55 | 63.0 | 67.7 | 85.2 | deg | schematic |
+| OTA1 common-mode margin | >= 45 | 62.6 | 84.6 | 92.3 | deg | schematic |
+| OTA1 phase margin, drawn | >= 55 | 57.5 | 62.4 | 77.7 | deg | extracted |
+| int1 settling to 0.1 % | <= 30 | 13.7 | 14.6 | 25.7 | ns | schematic |
+| int1 settling to 0.1 %, drawn | <= 30 | 36.9 | | 60.2 | ns | extracted, unmet |
+| wake, fast mode | <= 1 | | 0.41 | 0.48 | us | schematic |
+| wake, low-power mode | <= 4 | | | 1.40 | us | schematic |
+| DC error at +-FS/2, fast | <= 1 | | 0.013 | 0.137 | % FS | schematic |
+| power, fast mode | <= 4.6 | | 1.93 | | mW | schematic |
+| power, low-power mode | <= 0.6 | | 0.278 | | mW | schematic |
+| analog power-down current | <= 1 | | 0.128 | | uA | schematic |
+| peak SNDR, fast mode | >= 78 | 75.9 | 76.1 | 76.5 | dB | model, unmet |
+| peak SNDR, low-power mode | >= 78 | 75.9 | 76.4 | 76.9 | dB | model, unmet |
+| model against transistors, DC at +-FS/2 | <= 0.5 | | 0.035 | | % FS | model and schematic |
+| offset under mismatch, 3 sigma (10 samples) | | -4.7 | | +3.4 | mV | schematic |
+
+The SNDR rows and the drawn first integrator's settling are unmet. The design notes (sections
+"Model and decimator" and "Layout of the first integrator") give the attempts and their figures.
+The rows stand in the pending list of the sign-off.
+
+## 5. Modes, power-down and wake
+
+LP selects the mode and may change only while PD = 1. While PD = 1 every bias segment is off, the
+OTA outputs and the common-mode nodes are parked, the phase generator holds its phases low and the
+analog blocks draw 0.128 uA at tt (schematic, pd bench; 20.5 uA at ff and 125 C, leakage). After PD
+falls, the phase generator holds RST for 16 clocks in fast mode and 8 in low-power mode, during
+which the integrators are held at their common mode. Every OTA tail is within 2 % of its final
+current 0.48 us after release in fast mode and 1.40 us in low-power mode at the worst corner
+(schematic, wake bench). The first 50 bits after release are settling and should be discarded.
+
+## 6. Decimator
+
+The decimator is a Hogenauer sinc3 with R = 88 and 21-bit registers. It outputs at fs/88
+(160 kS/s fast, 20 kS/s low power) with a droop of 11.8 dB at 80 kHz, so it serves DC and slow
+telemetry; the modulator's SNDR is specified on the bitstream. STB marks every new DOUT, and VALID
+rises with the third output after PD falls, the first whose window holds only bits taken after the
+release. The figures below come from the decimator's own benches (make decim, make flow).
+
+| figure | value |
+|---|---|
+| outputs against a direct convolution of the model's bitstream | 290, 0 failures |
+| unknown bits on DOUT, STB and VALID after reset (Icarus) | 0 |
+| setup slack, slow / fast (sky130hd, 70 ns clock, 5 % derate) | 48.7 / 53.6 ns |
+| hold slack, slow / fast | 0.82 / 0.23 ns |
+| routing and antenna violations | 0 |
+
+## 7. Typical performance curves
+
+The curves below are drawn by doc/plots.py from the runs named in each title.
+
+![Output spectrum, fast mode (model, tt)](sndr_fast_spectrum.png)
+![SNDR against input amplitude, fast mode (model, tt)](sndr_fast_amplitude.png)
+![Output spectrum, low-power mode (model, tt)](sndr_low_spectrum.png)
+![SNDR against input amplitude, low-power mode (model, tt)](sndr_low_amplitude.png)
+![Peak SNDR over the test tones, fast mode (model, tt)](tone_sweep.png)
+![int1 settling in a stretched p2 (schematic, tt)](int1_settle.png)
+![Wake from power-down, fast mode (schematic, tt)](wake.png)
+![The drawn first integrator](integ1_layout.png)
