@@ -39,7 +39,8 @@ are separate so that the tail currents can be measured. LP changes only while PD
 Every figure below comes from one whole CI run (`bash .ci/run` on a clean clone, empty HOME,
 2026-12-23): `signoff run signoff/sdm.toml` on the transistor schematics with estimated wire loads
 ("schematic"), and `signoff run signoff/integ1.toml` on the drawn first integrator, extracted
-capacitance only ("extracted"). The model is not built. Each figure is the worst over the corners
+capacitance only ("extracted"); "model" is the real-number model with the parameters that the
+block benches derive at the same corner in the same run. Each figure is the worst over the corners
 (tt; ss_hot 1.62 V 125 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C) and modes that the row
 names, with the corner and mode where it falls.
 
@@ -49,10 +50,10 @@ The table below holds the specification's rows.
 |---|---|---|---|---|
 | ota1_gain | first-integrator OTA DC gain | >= 60 dB | 65.3 dB (ss_hot, low); 65.3 dB extracted (ss_hot, low) | schematic; extracted in integ1 |
 | ota1_pm | its differential phase margin | >= 55 deg | 63.0 deg (ff_cold, fast); 57.5 deg extracted (ff_cold, fast) | schematic; extracted in integ1 |
-| ota1_cm_pm | its common-mode loop margin | >= 45 deg | 62.6 deg (ss_cold, fast); 77.6 deg extracted (ss_cold, low) | schematic; extracted in integ1 |
+| ota1_cm_pm | its common-mode loop margin | >= 45 deg | 62.6 deg (ss_cold, fast); 58.4 deg extracted (ss_cold, fast) | schematic; extracted in integ1 |
 | ota2_pm | second-integrator OTA phase margin | >= 55 deg | 81.2 deg (ff_cold, fast) | schematic |
 | ota2_cm_pm | its common-mode loop margin | >= 45 deg | 67.0 deg (ss_cold, fast) | schematic |
-| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 25.7 ns (ss_cold); extracted 36.9-198.7 ns, unmet | schematic; extracted in integ1 |
+| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 25.7 ns (ss_cold); extracted 36.9-60.2 ns, unmet | schematic; extracted in integ1 |
 | wake_fast | PD release to every tail within 2 % | <= 1 us | 0.48 us (ss_hot) | schematic |
 | wake_low | the same, low-power mode | <= 4 us | 1.40 us (ss_cold) | schematic |
 | main_tt | bit-density error at +-FS/2 | <= 1 % FS | 0.013 % FS (tt) | schematic |
@@ -62,13 +63,18 @@ The table below holds the specification's rows.
 | pd_current | analog power-down current | <= 1 uA | 0.128 uA (tt) | schematic |
 | pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 20.5 uA (ff_cold, 125 C), unmet, gates nothing | schematic |
 | offset_mismatch (reported) | offset under mismatch, 10 samples | +-8 mV | 3 sigma -4.7 to +3.4 mV (tt) | schematic |
-| sndr_fast, sndr_low, model_agree | model rows | | not built (signoff/pending) | model |
-| decim_* | decimator bench, reset, flow | | not built (signoff/pending) | logic |
+| sndr_fast | peak SNDR over 80 kHz | >= 78 dB | 75.9 dB (ss_cold), unmet (76.1 dB at tt) | model |
+| sndr_low | peak SNDR over 10 kHz | >= 78 dB | 75.9 dB (ss_hot), unmet (76.4 dB at tt) | model |
+| model_agree | model against transistors, DC at +-FS/2 | <= 0.5 % FS | 0.141 % FS (ff_cold) | model and schematic |
+| decim_bench, decim_reset | decimator against a convolution; unknown bits after reset | 0, 0 | 0 failures in 290 outputs; 0 | logic |
+| decim_setup/hold_slow/fast | routed, slow and fast, 5 % derate | >= 0 ns | setup 48.7 ns, hold 0.23 ns (fast) | flow |
+| decim_route | routing and antenna violations | 0 | 0 | flow |
 
-In the extracted integ1 the OTA rows lack their ss_cold fast-mode run, whose operating-point
-transient aborts ("timestep too small"); the other seven runs meet every OTA row. int1_settle on
-the extracted integ1 misses 30 ns at every corner after three placement attempts (the design
-notes), so the drawn first integrator is not signed off.
+The SNDR rows miss 78 dB at every corner after three recorded attempts (the design notes): the
+specified loop sits on its ceiling and the noise at int1 (an estimate from .noise with flicker and
+from kT/C) costs about 2 dB. int1_settle on the extracted integ1 misses 30 ns at every corner after
+four placement attempts, so the drawn first integrator is not signed off; its OTA rows are met in
+all eight corner and mode runs. Both stand in signoff/pending.
 
 The project's own rows (signoff/sdm.toml) from the same run are summarised below.
 
@@ -78,7 +84,8 @@ The project's own rows (signoff/sdm.toml) from the same run are summarised below
 | ota1_ugf | 59.6 MHz (ss_hot) | >= 50 MHz |
 | ota1_idd | 482 uA (tt) | <= 500 uA |
 | wrong_decisions | 0 in every run | 0 |
-| int1_sampler | 0.031 % (tt), 0.135 % at ff_cold, unmet (signoff/pending) | <= 0.05 % |
+| int1_sampler | 0.029 % (tt), 0.134 % at ff_cold, unmet after three attempts (signoff/pending) | <= 0.05 % |
+| model_a2 | 0.500 at every corner | 0.485-0.515 |
 | tail1/2_fast, tail1/2_low | 151.8 uA and 19.35 uA (ss_cold) | 143.1-175 uA, 17.99-21.99 uA |
 | sw_ron1, sw_ron2 | 1.56 kOhm (ss_cold); 0.50 kOhm at ff, 1.62 V, 125 C | <= 2 kOhm |
 | pg_nonoverlap | 1.71 ns (ff_cold) to 2.65 ns (ss_hot) | 1.5-3 ns |
@@ -89,35 +96,42 @@ The project's own rows (signoff/sdm.toml) from the same run are summarised below
 | ota1_gain_aim, ota1_pm_aim (stretch) | 65.3 dB (ss_hot, low), 63.0 deg | >= 66 dB, >= 60 deg |
 
 The drawn integ1 passes DRC (KLayout and Magic, zero errors) and LVS (six cells match), and its
-planted layout fault (tests/faults/sense_res_contact.patch) is caught by LVS. Its picture is
+planted layout fault (tests/faults/sense_res_contact.patch) is caught by LVS. The other planted
+faults are caught too: Miller capacitors at a tenth (ota1_pm), int2's Cs2a of three units
+(model_a2) and a decimator integrator one bit short (decim_bench). Its picture is
 doc/integ1_layout.png.
 
 ## 2. CPU time
 
-The whole CI run took 22 min 37 s on 8 cores. The table below gives the CPU minutes of each
+The whole CI run took 30 min 25 s on 8 cores. The table below gives the CPU minutes of each
 bench in that run, summed over its corners, modes, samples and fault reruns (ngspice's analysis
-time, printed by every deck and summed by meas/cpu_table.py).
+time for a deck, the command's own CPU time for a command bench, summed by meas/cpu_table.py).
 
 | bench | runs | CPU minutes | slowest run (min) |
 |---|---|---|---|
-| modulator (sdm) | 8 | 46.3 | 18.2 (ff_cold, fast) |
-| offset (sdm) | 10 | 17.7 | 1.9 |
-| int1_settle (integ1, extracted) | 4 | 8.1 | 2.3 |
-| phase_gen_tb (sdm) | 8 | 6.9 | 1.5 |
-| wake (sdm) | 8 | 6.0 | 1.3 |
-| int1_settle (sdm) | 4 | 5.2 | 1.3 |
-| ota1_ac (integ1, extracted) | 8 | 3.8 | 2.2 |
-| pd (sdm) | 5 | 2.4 | 0.5 |
-| quantizer_tb (sdm) | 4 | 1.6 | 0.4 |
-| ota1_ac (sdm, with the fault's reruns) | 16 | 1.4 | 0.1 |
-| ota2_ac (sdm) | 8 | 0.7 | 0.1 |
+| modulator (sdm, with the model beside it in fast mode) | 8 | 60.9 | 23.0 (ff_cold, fast) |
+| offset (sdm) | 10 | 23.3 | 2.5 |
+| int1_settle (integ1, extracted) | 4 | 8.7 | 2.3 |
+| phase_gen_tb (sdm) | 8 | 8.3 | 1.7 |
+| model (sdm, with the fault's reruns) | 8 | 8.2 | 1.1 |
+| wake (sdm) | 8 | 5.7 | 1.2 |
+| decim_flow (sdm) | 1 | 5.0 | 5.0 |
+| int1_settle (sdm) | 4 | 4.7 | 1.2 |
+| pd (sdm) | 5 | 2.6 | 0.6 |
+| ota1_ac (integ1, extracted) | 8 | 2.0 | 0.3 |
+| quantizer_tb (sdm) | 4 | 1.9 | 0.5 |
+| ota1_ac (sdm, with the fault's reruns) | 16 | 1.3 | 0.1 |
+| ota2_ac (sdm) | 8 | 0.6 | 0.1 |
+| decim_bench (sdm, with the fault's rerun) | 2 | 0.3 | 0.2 |
 | switch_ron (sdm) | 5 | 0.1 | 0.1 |
-| all | 88 | 100.1 | |
+| decim_reset (sdm) | 1 | 0.0 | 0.0 |
+| all | 100 | 133.5 | |
 
-That is within the 110 core-minutes budgeted once the first integrator is drawn, and no bench run
-reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The time step follows ngspice's
-default control: the whole-loop benches force time points at the quantizer's decision instead of
-tightening trtol (the design notes).
+That is within the 170 core-minutes budgeted with the model and decimator, and no bench run
+reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The slowest run, the ff_cold
+modulator, is the closest to its bound (23.0 of 25 minutes); about one minute of it is the model's
+block benches. The time step follows ngspice's default control: the whole-loop benches force
+time points at the quantizer's decision instead of tightening trtol (the design notes).
 
 ## 3. Set-up and use
 
@@ -160,7 +174,7 @@ file that signoff compares with the lock itself), plants the faults of tests/fau
 with one line. `signoff run signoff/integ1.toml` does the same for the drawn first integrator,
 with DRC, LVS and extraction. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, the list of what is not met or not built yet, each row
-with its reason. Both configurations end SIGNOFF OPEN today.
+with its reason. Both configurations end SIGNOFF OPEN today (the last CI run).
 
 ## 5. Layout of the project
 

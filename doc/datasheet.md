@@ -68,11 +68,12 @@ PMOS mirror.
 
 ## 4. Electrical characteristics
 
-Each figure below names its run and view: "schematic" is the transistor netlist with estimated
-wire loads (`signoff run signoff/sdm.toml`), "extracted" is the drawn first integrator with its
-extracted capacitance (`signoff run signoff/integ1.toml`), "model" is the real-number model with
-the parameters that the block benches derive at that corner. Minimum and maximum are over the four
-corners and the modes that the row names; limits are the specification's.
+The figures below come from one whole CI run on a clean clone (2026-12-23). Each names its view:
+"schematic" is the transistor netlist with estimated wire loads (`signoff run signoff/sdm.toml`),
+"extracted" is the drawn first integrator with its extracted capacitance (`signoff run
+signoff/integ1.toml`), "model" is the real-number model with the parameters that the block benches
+derive at that corner in the same run. Minimum and maximum are over the four corners and the modes
+that the row names; limits are the specification's.
 
 | parameter | limit | min | typ (tt) | max | unit | view |
 |---|---|---|---|---|---|---|
@@ -80,17 +81,18 @@ corners and the modes that the row names; limits are the specification's.
 | OTA1 phase margin | >= 55 | 63.0 | 67.7 | 85.2 | deg | schematic |
 | OTA1 common-mode margin | >= 45 | 62.6 | 84.6 | 92.3 | deg | schematic |
 | OTA1 phase margin, drawn | >= 55 | 57.5 | 62.4 | 77.7 | deg | extracted |
+| OTA1 common-mode margin, drawn | >= 45 | 58.4 | 84.3 | 88.9 | deg | extracted |
 | int1 settling to 0.1 % | <= 30 | 13.7 | 14.6 | 25.7 | ns | schematic |
-| int1 settling to 0.1 %, drawn | <= 30 | 36.9 | | 60.2 | ns | extracted, unmet |
+| int1 settling to 0.1 %, drawn | <= 30 | 36.9 | 42.5 | 60.2 | ns | extracted, unmet |
 | wake, fast mode | <= 1 | | 0.41 | 0.48 | us | schematic |
-| wake, low-power mode | <= 4 | | | 1.40 | us | schematic |
+| wake, low-power mode | <= 4 | | 0.84 | 1.40 | us | schematic |
 | DC error at +-FS/2, fast | <= 1 | | 0.013 | 0.137 | % FS | schematic |
 | power, fast mode | <= 4.6 | | 1.93 | | mW | schematic |
 | power, low-power mode | <= 0.6 | | 0.278 | | mW | schematic |
 | analog power-down current | <= 1 | | 0.128 | | uA | schematic |
-| peak SNDR, fast mode | >= 78 | 75.9 | 76.1 | 76.5 | dB | model, unmet |
+| peak SNDR, fast mode | >= 78 | 75.9 | 76.1 | 76.4 | dB | model, unmet |
 | peak SNDR, low-power mode | >= 78 | 75.9 | 76.4 | 76.9 | dB | model, unmet |
-| model against transistors, DC at +-FS/2 | <= 0.5 | | 0.035 | | % FS | model and schematic |
+| model against transistors, DC at +-FS/2 | <= 0.5 | 0.026 | 0.035 | 0.141 | % FS | model and schematic |
 | offset under mismatch, 3 sigma (10 samples) | | -4.7 | | +3.4 | mV | schematic |
 
 The SNDR rows and the drawn first integrator's settling are unmet. The design notes (sections

@@ -96,10 +96,11 @@ made them and whether they come from the schematic, an extracted layout or the m
      1 nF) then sits outside the band of the small steps. It breaks a specification row.
   3. refsw's PMOS 32 um and the top-plate switch 8 -> 4 um: 0.018 % at ff_cold, but
      int1_settle 31.4 ns at ss_hot (same cause, and the top-plate switch's resistance).
-  Also tried: P2's falling edge slower (pull-down 6 -> 1 um): 0.194 %; faster (16 um): 0.119 %.
-  The row stays pending. Next: an LVT NMOS beside each VREFP PMOS (gated by the opposite
-  plate's NOR), which lowers that path's resistance where it matters (ff) and cancels part of
-  the PMOS's own charge without widening it.
+  Also tried: P2's falling edge slower (pull-down 6 -> 1 um): 0.194 %; faster (16 um): 0.119 %;
+  an LVT NMOS 4/0.15 beside each VREFP PMOS, gated by the opposite plate's NOR: 0.128 % (it
+  conducts little at 1.3 V). The row stays pending. Left to try: a transmission gate to each
+  reference, both sized together so that the two paths keep one resistance at every corner
+  without drawing more charge from the reference pins.
 
 ## Quantizer and simulation accuracy
 
@@ -309,6 +310,10 @@ The table below gives the estimate against ideal at each level, in % FS.
   77.46 dB at -5 dBFS, and three noise seeds move a peak by up to 0.8 dB; the specified loop
   sits on its ceiling (F1), so noise that costs even 1 dB leaves it below 78 dB. The rows stay
   pending with these figures; a tri-level quantizer is the way past the ceiling.
+- **Longer records** (make sndr, make sweep at tt; model, tt parameters). make sndr: 76.12 dB
+  fast and 76.44 dB low, both at -3.5 dBFS (doc/ curves). make sweep, fast mode, peak over the
+  -6...-2 dBFS grid at each of the 14 tones: 74.95 dB (22.13 kHz) to 78.13 dB (74.98 kHz),
+  median 76.86 dB, against 78.27 dB with ideal parameters.
 - **A planted fault that moves a model figure.** int2_caps is an undrawn leaf, so a slip in its
   unit count (Cs2a of three units, tests/faults/int2_cs2a_units.patch) moves a2 from 1/2 to 3/4
   in the model bench, which reads the capacitors from the netlist; the project row model_a2
