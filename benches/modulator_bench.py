@@ -34,18 +34,8 @@ def lp_value():
 
 def transistors(workdir, lp):
     """Run the deck and its post script; {figure: value} of both."""
-    lines = (ROOT / "benches" / "modulator.sp").read_text().splitlines()
-    body = "\n".join(lines[1:])
-    body = re.sub(r"^(\.include\s+)(benches|cells)/", rf"\g<1>{ROOT}/\g<2>/", body, flags=re.M)
-    deck = model_bench.deck_head(lines[0], lp) + body + "\n"
-    (workdir / "modulator.sp").write_text(deck)
-    # the same log name as a deck bench's, for the CPU table
-    with open(workdir / "run.log", "w") as fh:
-        r = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=workdir, stdout=fh,
-                           stderr=subprocess.STDOUT)
-    log = (workdir / "run.log").read_text(errors="replace")
-    if r.returncode != 0 or "simulation(s) aborted" in log or "Timestep too small" in log:
-        raise MeasError(f"ngspice modulator.sp failed (exit {r.returncode}); see run.log")
+    # run.sp and run.log, the names of a deck bench's run
+    model_bench.bench_deck(workdir, "modulator", lp, tag="run")
     if not (workdir / "modulator.txt").is_file():
         raise MeasError("ngspice wrote no modulator.txt; see run.log")
     post = subprocess.run([sys.executable, str(ROOT / "meas" / "post_modulator.py")], cwd=ROOT,
