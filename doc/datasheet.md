@@ -95,9 +95,10 @@ that the row names; limits are the specification's.
 | model against transistors, DC at +-FS/2 | <= 0.5 | 0.026 | 0.035 | 0.141 | % FS | model and schematic |
 | offset under mismatch, 3 sigma (10 samples) | | -4.7 | | +3.4 | mV | schematic |
 
-The SNDR rows and the drawn first integrator's settling are unmet. The design notes (sections
-"Model and decimator" and "Layout of the first integrator") give the attempts and their figures.
-The rows stand in the pending list of the sign-off.
+The model's noise at each integrator is an estimate from .noise with flicker and from kT/C, so
+the SNDR figures carry that estimate. The SNDR rows and the drawn first integrator's settling are
+unmet. The design notes (sections "Model and decimator" and "Layout of the first integrator") give
+the attempts and their figures, and the rows stand in the pending list of the sign-off.
 
 ## 5. Modes, power-down and wake
 
