@@ -78,7 +78,7 @@ The table below holds the findings on the architecture.
      - CI time
      - high
      - lean phase_gen, forced time points at the decision, default trtol
-     - README CPU table: 133.5 core-minutes with the model and decimator, 30.4 min on 8 cores
+     - README CPU table: 129.6 core-minutes with the model and decimator, 28.6 min on 8 cores
    * - case 1
      - int1_settle without a defined final value
      - medium

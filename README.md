@@ -103,33 +103,35 @@ doc/integ1_layout.png.
 
 ## 2. CPU time
 
-The whole CI run took 30 min 25 s on 8 cores. The table below gives the CPU minutes of each
-bench in that run, summed over its corners, modes, samples and fault reruns (ngspice's analysis
-time for a deck, the command's own CPU time for a command bench, summed by meas/cpu_table.py).
+The last whole CI run (a clean clone, empty HOME, on the commit that followed the run of section 1;
+every figure of section 1 came out the same) took 28 min 33 s on 8 cores. The table below gives the
+CPU minutes of each bench in that run, summed over its corners, modes, samples and fault reruns
+(ngspice's analysis time for a deck, the command's own CPU time for a command bench, summed by
+meas/cpu_table.py).
 
 | bench | runs | CPU minutes | slowest run (min) |
 |---|---|---|---|
-| modulator (sdm, with the model beside it in fast mode) | 8 | 60.9 | 23.0 (ff_cold, fast) |
-| offset (sdm) | 10 | 23.3 | 2.5 |
-| int1_settle (integ1, extracted) | 4 | 8.7 | 2.3 |
+| modulator (sdm, with the model beside it in fast mode) | 8 | 59.8 | 22.0 (ff_cold, fast) |
+| offset (sdm) | 10 | 22.2 | 2.4 |
 | phase_gen_tb (sdm) | 8 | 8.3 | 1.7 |
-| model (sdm, with the fault's reruns) | 8 | 8.2 | 1.1 |
-| wake (sdm) | 8 | 5.7 | 1.2 |
-| decim_flow (sdm) | 1 | 5.0 | 5.0 |
-| int1_settle (sdm) | 4 | 4.7 | 1.2 |
-| pd (sdm) | 5 | 2.6 | 0.6 |
+| int1_settle (integ1, extracted) | 4 | 8.0 | 2.1 |
+| model (sdm, with the fault's reruns) | 8 | 7.8 | 1.0 |
+| wake (sdm) | 8 | 5.6 | 1.2 |
+| int1_settle (sdm) | 4 | 4.6 | 1.2 |
+| decim_flow (sdm) | 1 | 4.5 | 4.5 |
+| pd (sdm) | 5 | 2.9 | 0.7 |
 | ota1_ac (integ1, extracted) | 8 | 2.0 | 0.3 |
-| quantizer_tb (sdm) | 4 | 1.9 | 0.5 |
-| ota1_ac (sdm, with the fault's reruns) | 16 | 1.3 | 0.1 |
+| quantizer_tb (sdm) | 4 | 1.8 | 0.5 |
+| ota1_ac (sdm, with the fault's reruns) | 16 | 1.1 | 0.1 |
 | ota2_ac (sdm) | 8 | 0.6 | 0.1 |
-| decim_bench (sdm, with the fault's rerun) | 2 | 0.3 | 0.2 |
+| decim_bench (sdm, with the fault's rerun) | 2 | 0.4 | 0.2 |
 | switch_ron (sdm) | 5 | 0.1 | 0.1 |
 | decim_reset (sdm) | 1 | 0.0 | 0.0 |
-| all | 100 | 133.5 | |
+| all | 100 | 129.6 | |
 
 That is within the 170 core-minutes budgeted with the model and decimator, and no bench run
 reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The slowest run, the ff_cold
-modulator, is the closest to its bound (23.0 of 25 minutes); about one minute of it is the model's
+modulator, is the closest to its bound (22.0 of 25 minutes); about one minute of it is the model's
 block benches. The time step follows ngspice's default control: the whole-loop benches force
 time points at the quantizer's decision instead of tightening trtol (the design notes).
 
