@@ -51,10 +51,12 @@ XRZN S1N ZMN VSSA sky130_fd_pr__res_high_po w=1 l=1
 XRBN ZMN ZN VSSA sky130_fd_pr__res_high_po w=1 l=12
 XZTNN ZMN LPB ZN VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XZTPN ZMN LP ZN VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* VCMFBX: TG to VCMFB in fast mode; W=2 keeps its RC with the 7-segment gates (~0.3 pF) above
-* 50 MHz, far past the CM loop's UGF. In LP=1 the PMOS XPU parks VCMFBX at VDDA (7 segments off).
-XTN VCMFB LPB VCMFBX VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTP VCMFB LP VCMFBX VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCMFBX: TG to VCMFB in fast mode. In LP=1 the PMOS XPU parks VCMFBX at VDDA (7 segments off).
+* L=0.5: off in LP=1 with 1.1-1.4 V across it, a 0.15 um TG leaked enough at ff, 125 C to pull
+* VCMFB up between refreshes (output CM at 0.58 V, wake 5.95 us); W=2 L=0.5 still passes VCMFB
+* well past the CM loop's UGF in fast mode.
+XTN VCMFB LPB VCMFBX VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP VCMFB LP VCMFBX VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPU VCMFBX LPB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * power-down: minimum NMOS pull the stage-1 outputs (and through R1/R2 CMR) to VSSA
 XPDP S1P PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

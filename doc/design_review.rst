@@ -113,8 +113,9 @@ The table below holds the findings on the first transistor circuit.
      - int1_settle blind to a wrong sampled charge
      - high
      - each move between settled finals against -a1 (u - v), one common gain fitted out
-     - row int1_sampler (0.05 %): met at tt, ss_hot, ss_cold; 0.134 % at ff_cold after three
-       recorded attempts (a BIT-following charge at P2's fall), open in signoff/pending
+     - row int1_sampler (0.05 %): met at every corner, 0.028 % worst (ff_cold), after the
+       top-plate switch went from 8 to 3 um (the fourth recorded attempt: its channel charge
+       split unequally between refsw's PMOS and NMOS paths at P2's fall)
    * - R3
      - bias 43 % short at ss_cold
      - high

@@ -481,14 +481,14 @@ proc sw_cell {} {
             [list m pfet_01v8_lvt $sw_in_pw $sw_in_pl P1DB BSN VINN VDDA]] \
         [list \
             [list m $n 8 0.15 P1 TSP VCMI VSSA] \
-            [list m $n 8 0.15 P2 TSP VGP VSSA] \
+            [list m $n 3 0.15 P2 TSP VGP VSSA] \
             [list m $n $sw_in_nw 0.15 P1D BSP VINP VSSA] \
             [list m $n 2 0.15 RST VGP VCMI VSSA] \
             [list m $n 2 0.15 RST OUTP VCMO VSSA] \
             [list m $n 2 0.15 RST OUTN VCMO VSSA] \
             [list m $n 2 0.15 RST VGN VCMI VSSA] \
             [list m $n $sw_in_nw 0.15 P1D BSN VINN VSSA] \
-            [list m $n 8 0.15 P2 TSN VGN VSSA] \
+            [list m $n 3 0.15 P2 TSN VGN VSSA] \
             [list m $n 8 0.15 P1 TSN VCMI VSSA]]]
 }
 
@@ -595,7 +595,7 @@ proc ota_cell {} {
     }
     set misc [list \
         [list m $pl 8 0.35 LP ZP ZMP VDDA] \
-        [list m $p 2 0.15 LP VCMFBX VCMFB VDDA] \
+        [list m $p 2 0.5 LP VCMFBX VCMFB VDDA] \
         [list m $p 1 0.15 LPB VDDA VCMFBX VDDA] \
         [list m $pl 8 0.35 LP ZN ZMN VDDA]]
     set nmos [list \
@@ -603,7 +603,7 @@ proc ota_cell {} {
         [list m $n 32 1 CMR VSSA S1P VSSA] \
         [list m $n 1 0.15 PD VSSA S1P VSSA] \
         [list m $nl 8 0.15 LPB ZP ZMP VSSA] \
-        [list m $n 2 0.15 LPB VCMFBX VCMFB VSSA] \
+        [list m $n 2 0.5 LPB VCMFBX VCMFB VSSA] \
         [list m $nl 8 0.15 LPB ZN ZMN VSSA] \
         [list m $n 1 0.15 PD VSSA S1N VSSA] \
         [list m $n 32 1 CMR VSSA S1N VSSA] \

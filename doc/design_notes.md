@@ -77,7 +77,8 @@ made them and whether they come from the schematic, an extracted layout or the m
   start from an arbitrary state within about 0.07 FS, which a delta-sigma loop forgets within its
   50 settling cycles. The decision count skips the reset cycles for this reason.
 - **Sampled charge off by up to 0.44 mV at ff_cold** (int1_settle, schematic, sampler_pct
-  0.134 % against the project's 0.05 %; tt 0.029 %, ss_hot 0.005 %, ss_cold 0.007 %). Charge
+  0.134 % against the project's 0.05 %; tt 0.029 %, ss_hot 0.005 %, ss_cold 0.007 %; fixed by
+  attempt 4 below). Charge
   bookkeeping on the summing island (scratch runs with the plates and virtual grounds saved):
   the voltage sampled on Cs1 is right to 0.2 mV, and the island keeps its charge inside each
   phase. The error enters when P2 falls: the top-plate switch lets go while the bottom plates
@@ -98,9 +99,25 @@ made them and whether they come from the schematic, an extracted layout or the m
      int1_settle 31.4 ns at ss_hot (same cause, and the top-plate switch's resistance).
   Also tried: P2's falling edge slower (pull-down 6 -> 1 um): 0.194 %; faster (16 um): 0.119 %;
   an LVT NMOS 4/0.15 beside each VREFP PMOS, gated by the opposite plate's NOR: 0.128 % (it
-  conducts little at 1.3 V). The row stays pending. Left to try: a transmission gate to each
-  reference, both sized together so that the two paths keep one resistance at every corner
-  without drawing more charge from the reference pins.
+  conducts little at 1.3 V).
+  Why resizing refsw broke int1_settle (scratch runs, schematic, plates and common modes saved):
+  the two paths cannot keep one resistance over the corners. The PMOS sees a fixed 1.3 V of
+  gate drive and the NMOS VDD - 0.5 V, so at 1 mV across them the PMOS path reads 394-566 Ohm and
+  the NMOS path 101-414 Ohm (equal at ss_hot, 4.2 to 1 at ff_cold). Inside a stretched p2 the
+  integrator's output common mode still drifts by 10-20 mV over some 100 ns (the OTA's two
+  common-mode loops), the virtual grounds follow through Ci1, and the current this draws through
+  Cs1 drops unequally across unequal paths: a differential error that int1_settle counts. Any
+  resize that balanced ff_cold unbalanced ss_hot, where int1_settle had 0.06 band to spare:
+  NMOS 6 -> 3 um gave 0.037 % at ff_cold and 34.7 ns at ss_hot; a high-resistance poly resistor
+  of 0.6 squares (about 0.2 kOhm) in each NMOS path 0.007 % and 34.7 ns. A slower P2 edge at the
+  top-plate switch (a 7 kOhm gate resistor) made it worse, 0.183 %, and a PMOS beside the
+  top-plate switch on P2B left it at 0.140 %.
+  4. The top-plate switch alone 8 -> 3 um, refsw as it was: the charge that splits is the switch's
+     own, so the error falls with its width. int1_sampler 0.028 % at ff_cold, 0.0087 % at tt,
+     0.0042 % at ss_hot, 0.0072 % at ss_cold; int1_settle 14.1, 15.0, 20.2 and 27.9 ns (ss_cold,
+     against 25.7 ns before: the switch now reads about 0.45 kOhm there). Kept: the row is met at
+     every corner (int1_settle, schematic, make settle at each corner), and at the crossings
+     (ff with high R and C 0.019 %, ff at 1.62 V and 125 C 0.031 %, ss with low R and C 0.007 %).
 
 ## Quantizer and simulation accuracy
 
@@ -263,6 +280,21 @@ made them and whether they come from the schematic, an extracted layout or the m
   comes with the parasitic capacitors (13.8 ns with all of them deleted); the bus about 120 um
   wide added some 80 fF to each clock net and to VCMO. The first placement is kept (36.9 ns at
   ff_cold); the same BIT-following charge as the sampler note above is the next suspect.
+- **The reference pins set a floor under the drawn integ1's settling** (scratch runs on the
+  extracted netlist of `make pex`, ss_cold unless named; the pins' droop read from their
+  voltages). On the move that samples 0.9/0.9 V (x1 moves 200 mV) VREFP gives 0.74 pC and VREFN
+  0.60 pC, against 0.63 and 0.48 pC on the schematic and 0.4 pC that Cs1 needs; int2's DAC
+  takes 0.1 pC of each. A pin of 1 nF behind 50 Ohm droops by the charge over 1 nF and recovers
+  at 50 ns, and the plate follows it, so Cs1 alone costs 0.1 % of every move, the whole band,
+  and still 0.55 band at 30 ns; int2's DAC and the schematic's junctions bring that to 0.87-0.88
+  band (schematic), the drawn plates (250 fF each, 48 fF of it the MIM's own fringe) to 1.1 band.
+  What-ifs on the same netlist: ideal references (1 mOhm) settle in 26.0 ns at ss_cold, 28.1 at
+  ss_hot, 25.2 at tt and 25.3 at ff_cold; every parasitic capacitor of the plates deleted, with
+  the bench's references, 43.3 ns; refsw's PMOS as pfet_01v8_lvt 18/0.35, whose path then equals
+  the NMOS path within 10 Ohm at both ss corners, 59.6 ns (no change: on the drawn block the
+  part that follows BIT does not come from the paths' resistance). 30 ns on the drawn
+  block thus needs less reference charge than int1's Cs1 and int2's DAC draw between them, or a
+  stiffer reference than the bench's: the row stays pending with the first placement's figures.
 - **Leaves extracted alone in the modulator runs.** With the five drawn leaves extracted in the
   sign-off configuration of the whole modulator, a 700-cycle tt run took 902 s of CPU against
   about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there too. The leaves are
@@ -275,6 +307,18 @@ made them and whether they come from the schematic, an extracted layout or the m
   125 C the low-power wake took 5.95 us against 4 us, OTA1 gain fell to 60.2 dB (60 dB binding)
   and the quantizer leaked 432 nA against the project's 100 nA. At ff devices with high R and C the
   sampler figure read 0.103 %. Not mended yet: each stands in signoff/pending.
+- **Crossings again, after the top-plate switch and the VCMFBX gate changed** (`make crossings`,
+  schematic). The sampler now reads 0.019 % at ff with high R and C, 0.032 % at ff, 1.62 V,
+  125 C and 0.007 % at ss with low R and C; int1_settle 12.5-27.9 ns. The low-power wake at ff,
+  1.62 V, 125 C takes 0.84 us: its 5.95 us was the output common mode settling at 0.58 V instead
+  of 0.9 V. In low-power mode the TG between VCMFB and VCMFBX is off with VCMFBX parked at VDDA,
+  and at ff and 125 C its 0.15 um devices leaked more current into VCMFB than the refresh
+  capacitors return at 1.76 MHz; at L = 0.5 um (W = 2) the loop holds, and the OTA rows in fast
+  mode are unchanged to 0.3 deg (ota1_cm_pm 62.3 deg at ss_cold). Still missed at ff, 1.62 V,
+  125 C, both leakage of minimum-length logic: the quantizer's static current (432 nA against
+  100 nA) and phase_gen's power-down current (8.5 uA against the project's 0.1 uA; the
+  specification's pd_current_hot stretch row reads the same leakage on the whole block). The
+  first crossings note left phase_gen's figure out; both stand in signoff/pending.
 - **DC transfer** (`make dcsweep`, schematic, 350 cycles a level): every level from -3/4 to +3/4 FS
   lies within 0.029 % FS of ideal at tt and within 0.047 % FS at ss_cold (worst at -3/4 FS), so
   the mid-rail levels that the two specification points avoid show no dead zone.
