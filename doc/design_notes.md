@@ -316,9 +316,17 @@ made them and whether they come from the schematic, an extracted layout or the m
   capacitors return at 1.76 MHz; at L = 0.5 um (W = 2) the loop holds, and the OTA rows in fast
   mode are unchanged to 0.3 deg (ota1_cm_pm 62.3 deg at ss_cold). Still missed at ff, 1.62 V,
   125 C, both leakage of minimum-length logic: the quantizer's static current (432 nA against
-  100 nA) and phase_gen's power-down current (8.5 uA against the project's 0.1 uA; the
-  specification's pd_current_hot stretch row reads the same leakage on the whole block). The
-  first crossings note left phase_gen's figure out; both stand in signoff/pending.
+  100 nA; mended in the next note) and phase_gen's power-down current (8.5 uA against the
+  project's 0.1 uA; the specification's pd_current_hot stretch row reads the same leakage on the
+  whole block). The first crossings note left phase_gen's figure out; it stands in
+  signoff/pending.
+- **Quantizer leakage at ff, 1.62 V, 125 C** (quantizer_tb, scratch copies of the cell): every
+  logic gate after the StrongARM at L = 0.3 um took the static current from 432 nA to 1.1 nA;
+  the inverters alone at L = 0.3 left 278 nA, the SR latch alone 355 nA, the buffers alone
+  246 nA, so all three go to L = 0.3 (the latch and buffers at twice the width, the inverters at
+  the same width so that the StrongARM's outputs see twice, not four times, the gate area). As
+  committed (signoff sim at each corner): q_static 0.31-1.01 nA and q_tdec 0.82-1.87 ns (ss_cold)
+  against 1.08 ns before and 3 ns allowed; 1.32 nA and 1.20 ns at the crossing.
 - **DC transfer** (`make dcsweep`, schematic, 350 cycles a level): every level from -3/4 to +3/4 FS
   lies within 0.029 % FS of ideal at tt and within 0.047 % FS at ss_cold (worst at -3/4 FS), so
   the mid-rail levels that the two specification points avoid show no dead zone.
