@@ -78,7 +78,7 @@ The table below holds the findings on the architecture.
      - CI time
      - high
      - lean phase_gen, forced time points at the decision, default trtol
-     - README CPU table: 129.6 core-minutes with the model and decimator, 28.6 min on 8 cores
+     - README CPU table: 132.8 core-minutes with the model and decimator, 28.5 min on 8 cores
    * - case 1
      - int1_settle without a defined final value
      - medium
@@ -155,7 +155,8 @@ The table below holds the findings on the first transistor circuit.
      - phase_gen 214 transistors, 62 % of the CPU time
      - high
      - at most 130 transistors, all static, done state a latch reset by PD
-     - phase_gen_tb rows at every corner and the crossing; met with 129 transistors
+     - phase_gen_tb rows at every corner; met with 129 transistors. At the ff, 1.62 V, 125 C
+       crossing every row but pg_pd_idd (8.5 uA of leakage, in signoff/pending)
    * - R11
      - pd bench never powered down after running
      - low
@@ -180,12 +181,12 @@ The table below holds the findings on the repairs and the revised plan.
      - CPU budget cannot hold with a second transistor run for the model
      - high
      - the model's DC comparison rides in the modulator bench; time points cut
-     - modulator bench prints dc_diff_pct (0.035 % FS at tt); README CPU table
+     - modulator bench prints dc_diff_pct (0.026 % FS at tt); README CPU table
    * - G2
      - dynamic counter nodes leak away at ff and 125 C
      - high
      - all-static phase_gen
-     - phase_gen_tb at the ff, 1.62 V, 125 C crossing; met
+     - phase_gen_tb at the ff, 1.62 V, 125 C crossing: timing, RST counts and PD state met
    * - G3
      - the planted model fault has nothing to break
      - medium

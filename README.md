@@ -37,7 +37,7 @@ are separate so that the tail currents can be measured. LP changes only while PD
 ## 1. Results
 
 Every figure below comes from one whole CI run (`bash .ci/run` on a clean clone, empty HOME,
-2026-12-23): `signoff run signoff/sdm.toml` on the transistor schematics with estimated wire loads
+2026-12-24): `signoff run signoff/sdm.toml` on the transistor schematics with estimated wire loads
 ("schematic"), and `signoff run signoff/integ1.toml` on the drawn first integrator, extracted
 capacitance only ("extracted"); "model" is the real-number model with the parameters that the
 block benches derive at the same corner in the same run. Each figure is the worst over the corners
@@ -50,22 +50,22 @@ The table below holds the specification's rows.
 |---|---|---|---|---|
 | ota1_gain | first-integrator OTA DC gain | >= 60 dB | 65.3 dB (ss_hot, low); 65.3 dB extracted (ss_hot, low) | schematic; extracted in integ1 |
 | ota1_pm | its differential phase margin | >= 55 deg | 63.0 deg (ff_cold, fast); 57.5 deg extracted (ff_cold, fast) | schematic; extracted in integ1 |
-| ota1_cm_pm | its common-mode loop margin | >= 45 deg | 62.6 deg (ss_cold, fast); 58.4 deg extracted (ss_cold, fast) | schematic; extracted in integ1 |
+| ota1_cm_pm | its common-mode loop margin | >= 45 deg | 62.3 deg (ss_cold, fast); 57.9 deg extracted (ss_cold, fast) | schematic; extracted in integ1 |
 | ota2_pm | second-integrator OTA phase margin | >= 55 deg | 81.2 deg (ff_cold, fast) | schematic |
-| ota2_cm_pm | its common-mode loop margin | >= 45 deg | 67.0 deg (ss_cold, fast) | schematic |
-| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 25.7 ns (ss_cold); extracted 36.9-60.2 ns, unmet | schematic; extracted in integ1 |
+| ota2_cm_pm | its common-mode loop margin | >= 45 deg | 66.6 deg (ss_cold, fast) | schematic |
+| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 27.9 ns (ss_cold); extracted 36.0-59.1 ns, unmet | schematic; extracted in integ1 |
 | wake_fast | PD release to every tail within 2 % | <= 1 us | 0.48 us (ss_hot) | schematic |
 | wake_low | the same, low-power mode | <= 4 us | 1.40 us (ss_cold) | schematic |
-| main_tt | bit-density error at +-FS/2 | <= 1 % FS | 0.013 % FS (tt) | schematic |
-| main_corners | the same at every corner | <= 1 % FS | 0.137 % FS (ff_cold) | schematic |
+| main_tt | bit-density error at +-FS/2 | <= 1 % FS | 0.0044 % FS (tt) | schematic |
+| main_corners | the same at every corner | <= 1 % FS | 0.031 % FS (ss_cold) | schematic |
 | power_fast | whole-modulator power, fast | <= 4.6 mW | 1.93 mW (tt) | schematic |
 | power_low | whole-modulator power, low power | <= 0.6 mW | 0.278 mW (tt) | schematic |
 | pd_current | analog power-down current | <= 1 uA | 0.128 uA (tt) | schematic |
-| pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 20.5 uA (ff_cold, 125 C), unmet, gates nothing | schematic |
-| offset_mismatch (reported) | offset under mismatch, 10 samples | +-8 mV | 3 sigma -4.7 to +3.4 mV (tt) | schematic |
+| pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 19.7 uA (ff_cold, 125 C), unmet, gates nothing | schematic |
+| offset_mismatch (reported) | offset under mismatch, 10 samples | +-8 mV | 3 sigma -4.7 to +4.0 mV (tt) | schematic |
 | sndr_fast | peak SNDR over 80 kHz | >= 78 dB | 75.9 dB (ss_cold), unmet (76.1 dB at tt) | model |
 | sndr_low | peak SNDR over 10 kHz | >= 78 dB | 75.9 dB (ss_hot), unmet (76.4 dB at tt) | model |
-| model_agree | model against transistors, DC at +-FS/2 | <= 0.5 % FS | 0.141 % FS (ff_cold) | model and schematic |
+| model_agree | model against transistors, DC at +-FS/2 | <= 0.5 % FS | 0.053 % FS (ss_cold) | model and schematic |
 | decim_bench, decim_reset | decimator against a convolution; unknown bits after reset | 0, 0 | 0 failures in 290 outputs; 0 | logic |
 | decim_setup/hold_slow/fast | routed, slow and fast, 5 % derate | >= 0 ns | setup 48.7 ns, hold 0.23 ns (fast) | flow |
 | decim_route | routing and antenna violations | 0 | 0 | flow |
@@ -74,7 +74,9 @@ The SNDR rows miss 78 dB at every corner after three recorded attempts (the desi
 specified loop sits on its ceiling and the noise at int1 (an estimate from .noise with flicker and
 from kT/C) costs about 2 dB. int1_settle on the extracted integ1 misses 30 ns at every corner after
 four placement attempts, so the drawn first integrator is not signed off; its OTA rows are met in
-all eight corner and mode runs. Both stand in signoff/pending.
+all eight corner and mode runs. Its tail is the reference pins recovering (1 nF behind 50 ohm, 50
+ns): with ideal references the same extracted netlist settles in 25.2-28.1 ns (scratch runs, the
+design notes). Both stand in signoff/pending.
 
 The project's own rows (signoff/sdm.toml) from the same run are summarised below.
 
@@ -84,15 +86,15 @@ The project's own rows (signoff/sdm.toml) from the same run are summarised below
 | ota1_ugf | 59.6 MHz (ss_hot) | >= 50 MHz |
 | ota1_idd | 482 uA (tt) | <= 500 uA |
 | wrong_decisions | 0 in every run | 0 |
-| int1_sampler | 0.029 % (tt), 0.134 % at ff_cold, unmet after three attempts (signoff/pending) | <= 0.05 % |
+| int1_sampler | 0.028 % (ff_cold) | <= 0.05 % |
 | model_a2 | 0.500 at every corner | 0.485-0.515 |
-| tail1/2_fast, tail1/2_low | 151.8 uA and 19.35 uA (ss_cold) | 143.1-175 uA, 17.99-21.99 uA |
+| tail1/2_fast, tail1/2_low | 152.0 uA and 19.35 uA (ss_cold) | 143.1-175 uA, 17.99-21.99 uA |
 | sw_ron1, sw_ron2 | 1.56 kOhm (ss_cold); 0.50 kOhm at ff, 1.62 V, 125 C | <= 2 kOhm |
 | pg_nonoverlap | 1.71 ns (ff_cold) to 2.65 ns (ss_hot) | 1.5-3 ns |
 | pg_early, pg_skew, pg_edge | 0.66 ns, 0.092 ns, 0.40 ns | >= 0.5, <= 0.3, <= 0.5 ns |
 | pg_rst_clocks (also from a release in CLK high) | 16 fast, 8 low at every corner | 16, 8 |
 | pg_pd_idd, pg_idd_fast | 0.013 uA, 83 uA (tt) | <= 0.1 uA, <= 100 uA |
-| q_tdec, q_static | 1.08 ns (ss_cold), 19.6 nA (ss_hot) | <= 3 ns, <= 100 nA |
+| q_tdec, q_static | 1.87 ns (ss_cold), 1.0 nA (ss_hot) | <= 3 ns, <= 100 nA |
 | ota1_gain_aim, ota1_pm_aim (stretch) | 65.3 dB (ss_hot, low), 63.0 deg | >= 66 dB, >= 60 deg |
 
 The drawn integ1 passes DRC (KLayout and Magic, zero errors) and LVS (six cells match), and its
@@ -103,35 +105,34 @@ doc/integ1_layout.png.
 
 ## 2. CPU time
 
-The last whole CI run (a clean clone, empty HOME, on the commit that followed the run of section 1;
-every figure of section 1 came out the same) took 28 min 33 s on 8 cores. The table below gives the
-CPU minutes of each bench in that run, summed over its corners, modes, samples and fault reruns
-(ngspice's analysis time for a deck, the command's own CPU time for a command bench, summed by
-meas/cpu_table.py).
+The last whole CI run (a clean clone, empty HOME, the run of section 1) took 28 min 28 s on 8
+cores. The table below gives the CPU minutes of each bench in that run, summed over its corners,
+modes, samples and fault reruns (ngspice's analysis time for a deck, the command's own CPU time for
+a command bench, summed by meas/cpu_table.py).
 
 | bench | runs | CPU minutes | slowest run (min) |
 |---|---|---|---|
-| modulator (sdm, with the model beside it in fast mode) | 8 | 59.8 | 22.0 (ff_cold, fast) |
-| offset (sdm) | 10 | 22.2 | 2.4 |
-| phase_gen_tb (sdm) | 8 | 8.3 | 1.7 |
-| int1_settle (integ1, extracted) | 4 | 8.0 | 2.1 |
-| model (sdm, with the fault's reruns) | 8 | 7.8 | 1.0 |
-| wake (sdm) | 8 | 5.6 | 1.2 |
-| int1_settle (sdm) | 4 | 4.6 | 1.2 |
-| decim_flow (sdm) | 1 | 4.5 | 4.5 |
-| pd (sdm) | 5 | 2.9 | 0.7 |
-| ota1_ac (integ1, extracted) | 8 | 2.0 | 0.3 |
-| quantizer_tb (sdm) | 4 | 1.8 | 0.5 |
+| modulator (sdm, with the model beside it in fast mode) | 8 | 56.9 | 20.4 (ff_cold, fast) |
+| offset (sdm) | 10 | 24.7 | 2.6 |
+| int1_settle (integ1, extracted) | 4 | 9.2 | 2.3 |
+| model (sdm, with the fault's reruns) | 8 | 7.8 | 1.1 |
+| wake (sdm) | 8 | 7.8 | 1.7 |
+| phase_gen_tb (sdm) | 8 | 7.3 | 1.5 |
+| int1_settle (sdm) | 4 | 6.4 | 1.7 |
+| decim_flow (sdm) | 1 | 4.0 | 4.0 |
+| pd (sdm) | 5 | 3.4 | 0.8 |
+| ota1_ac (integ1, extracted) | 8 | 1.6 | 0.2 |
+| quantizer_tb (sdm) | 4 | 1.5 | 0.4 |
 | ota1_ac (sdm, with the fault's reruns) | 16 | 1.1 | 0.1 |
 | ota2_ac (sdm) | 8 | 0.6 | 0.1 |
-| decim_bench (sdm, with the fault's rerun) | 2 | 0.4 | 0.2 |
+| decim_bench (sdm, with the fault's rerun) | 2 | 0.3 | 0.2 |
 | switch_ron (sdm) | 5 | 0.1 | 0.1 |
 | decim_reset (sdm) | 1 | 0.0 | 0.0 |
-| all | 100 | 129.6 | |
+| all | 100 | 132.8 | |
 
 That is within the 170 core-minutes budgeted with the model and decimator, and no bench run
 reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The slowest run, the ff_cold
-modulator, is the closest to its bound (22.0 of 25 minutes); about one minute of it is the model's
+modulator, is the closest to its bound (20.4 of 25 minutes); about one minute of it is the model's
 block benches. The time step follows ngspice's default control: the whole-loop benches force
 time points at the quantizer's decision instead of tightening trtol (the design notes).
 

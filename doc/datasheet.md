@@ -68,7 +68,7 @@ PMOS mirror.
 
 ## 4. Electrical characteristics
 
-The figures below come from one whole CI run on a clean clone (2026-12-23). Each names its view:
+The figures below come from one whole CI run on a clean clone (2026-12-24). Each names its view:
 "schematic" is the transistor netlist with estimated wire loads (`signoff run signoff/sdm.toml`),
 "extracted" is the drawn first integrator with its extracted capacitance (`signoff run
 signoff/integ1.toml`), "model" is the real-number model with the parameters that the block benches
@@ -79,21 +79,21 @@ that the row names; limits are the specification's.
 |---|---|---|---|---|---|---|
 | OTA1 DC gain | >= 60 | 65.3 | 69.7 | 71.0 | dB | schematic |
 | OTA1 phase margin | >= 55 | 63.0 | 67.7 | 85.2 | deg | schematic |
-| OTA1 common-mode margin | >= 45 | 62.6 | 84.6 | 92.3 | deg | schematic |
+| OTA1 common-mode margin | >= 45 | 62.3 | 84.0 | 92.3 | deg | schematic |
 | OTA1 phase margin, drawn | >= 55 | 57.5 | 62.4 | 77.7 | deg | extracted |
-| OTA1 common-mode margin, drawn | >= 45 | 58.4 | 84.3 | 88.9 | deg | extracted |
-| int1 settling to 0.1 % | <= 30 | 13.7 | 14.6 | 25.7 | ns | schematic |
-| int1 settling to 0.1 %, drawn | <= 30 | 36.9 | 42.5 | 60.2 | ns | extracted, unmet |
+| OTA1 common-mode margin, drawn | >= 45 | 57.9 | 83.6 | 88.9 | deg | extracted |
+| int1 settling to 0.1 % | <= 30 | 14.1 | 15.1 | 27.9 | ns | schematic |
+| int1 settling to 0.1 %, drawn | <= 30 | 36.0 | 41.8 | 59.1 | ns | extracted, unmet |
 | wake, fast mode | <= 1 | | 0.41 | 0.48 | us | schematic |
 | wake, low-power mode | <= 4 | | 0.84 | 1.40 | us | schematic |
-| DC error at +-FS/2, fast | <= 1 | | 0.013 | 0.137 | % FS | schematic |
+| DC error at +-FS/2, fast | <= 1 | | 0.0044 | 0.031 | % FS | schematic |
 | power, fast mode | <= 4.6 | | 1.93 | | mW | schematic |
 | power, low-power mode | <= 0.6 | | 0.278 | | mW | schematic |
 | analog power-down current | <= 1 | | 0.128 | | uA | schematic |
-| peak SNDR, fast mode | >= 78 | 75.9 | 76.1 | 76.4 | dB | model, unmet |
+| peak SNDR, fast mode | >= 78 | 75.9 | 76.1 | 76.3 | dB | model, unmet |
 | peak SNDR, low-power mode | >= 78 | 75.9 | 76.4 | 76.9 | dB | model, unmet |
-| model against transistors, DC at +-FS/2 | <= 0.5 | 0.026 | 0.035 | 0.141 | % FS | model and schematic |
-| offset under mismatch, 3 sigma (10 samples) | | -4.7 | | +3.4 | mV | schematic |
+| model against transistors, DC at +-FS/2 | <= 0.5 | 0.018 | 0.026 | 0.053 | % FS | model and schematic |
+| offset under mismatch, 3 sigma (10 samples) | | -4.7 | | +4.0 | mV | schematic |
 
 The model's noise at each integrator is an estimate from .noise with flicker and from kT/C, so
 the SNDR figures carry that estimate. The SNDR rows and the drawn first integrator's settling are
@@ -104,7 +104,7 @@ the attempts and their figures, and the rows stand in the pending list of the si
 
 LP selects the mode and may change only while PD = 1. While PD = 1 every bias segment is off, the
 OTA outputs and the common-mode nodes are parked, the phase generator holds its phases low and the
-analog blocks draw 0.128 uA at tt (schematic, pd bench; 20.5 uA at ff and 125 C, leakage). After PD
+analog blocks draw 0.128 uA at tt (schematic, pd bench; 19.7 uA at ff and 125 C, leakage). After PD
 falls, the phase generator holds RST for 16 clocks in fast mode and 8 in low-power mode, during
 which the integrators are held at their common mode. Every OTA tail is within 2 % of its final
 current 0.48 us after release in fast mode and 1.40 us in low-power mode at the worst corner

@@ -327,6 +327,14 @@ made them and whether they come from the schematic, an extracted layout or the m
   the same width so that the StrongARM's outputs see twice, not four times, the gate area). As
   committed (signoff sim at each corner): q_static 0.31-1.01 nA and q_tdec 0.82-1.87 ns (ss_cold)
   against 1.08 ns before and 3 ns allowed; 1.32 nA and 1.20 ns at the crossing.
+- **An offset sample at 29.5 mV** (offset bench, whole CI run on the commit before the quantizer
+  change; 3 sigma -26 to +31 mV against -4.7 to +3.4 mV the run before). Nine samples read
+  within 2.5 mV; sample 6 read 29.5 mV. Its bitstream at zero input is an idle pattern, runs of
+  111000 between stretches of 1010, and 4 surplus ones in the 100 cycles of the estimate give
+  0.04 FS. The same sample (same seed) run for 600 cycles took another pattern and reads 0.0 mV
+  over cycles 50-149 and over 50-599: the figure is the estimate's window meeting an idle
+  pattern, not an offset. The next whole run (the quantizer change) reads -4.7 to +4.0 mV. The
+  bench keeps the specified 150 cycles (100 in the estimate); the row reports and binds nothing.
 - **DC transfer** (`make dcsweep`, schematic, 350 cycles a level): every level from -3/4 to +3/4 FS
   lies within 0.029 % FS of ideal at tt and within 0.047 % FS at ss_cold (worst at -3/4 FS), so
   the mid-rail levels that the two specification points avoid show no dead zone.
