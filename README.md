@@ -105,8 +105,9 @@ doc/integ1_layout.png.
 
 ## 2. CPU time
 
-The last whole CI run (a clean clone, empty HOME, the run of section 1) took 28 min 28 s on 8
-cores. The table below gives the CPU minutes of each bench in that run, summed over its corners,
+The whole CI run of section 1 (a clean clone, empty HOME) took 28 min 28 s on 8 cores; a later
+whole run on the commit that added these documents gave every figure of section 1 the same, in
+25 min 53 s and 112.4 core-minutes on a quieter machine. The table below gives the CPU minutes of each bench in that run, summed over its corners,
 modes, samples and fault reruns (ngspice's analysis time for a deck, the command's own CPU time for
 a command bench, summed by meas/cpu_table.py).
 
