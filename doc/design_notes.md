@@ -115,9 +115,10 @@ made them and whether they come from the schematic, an extracted layout or the m
   4. The top-plate switch alone 8 -> 3 um, refsw as it was: the charge that splits is the switch's
      own, so the error falls with its width. int1_sampler 0.028 % at ff_cold, 0.0087 % at tt,
      0.0042 % at ss_hot, 0.0072 % at ss_cold; int1_settle 14.1, 15.0, 20.2 and 27.9 ns (ss_cold,
-     against 25.7 ns before: the switch now reads about 0.45 kOhm there). Kept: the row is met at
-     every corner (int1_settle, schematic, make settle at each corner), and at the crossings
-     (ff with high R and C 0.019 %, ff at 1.62 V and 125 C 0.031 %, ss with low R and C 0.007 %).
+     against 25.7 ns before: the switch now reads 0.68 kOhm there, 0.22 kOhm at 8 um). Kept:
+     the row is met at every corner (int1_settle, schematic, make settle at each corner), and at
+     the crossings (ff with high R and C 0.019 %, ff at 1.62 V and 125 C 0.031 %, ss with low R
+     and C 0.007 %).
 
 ## Quantizer and simulation accuracy
 
