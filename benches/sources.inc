@@ -6,12 +6,15 @@ VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 VDT1 vddt1 0 {vdd}
 VDT2 vddt2 0 {vdd}
+
+* reference input as the datasheet requires: at most 5 Ohm, 1 nF to VSSA at each pin
 VRP vrp_s 0 1.3
-RRP vrp_s vrefp 50
+RRP vrp_s vrefp 5
 CRP vrefp 0 1n
 VRN vrn_s 0 0.5
-RRN vrn_s vrefn 50
+RRN vrn_s vrefn 5
 CRN vrefn 0 1n
+
 VCI vcmi 0 0.6
 VCO vcmo 0 0.9
 RIP vip_s vinp 100
