@@ -7,6 +7,7 @@
 #   make pd CORNER=...                                          power-down current
 #   make sndr MODE=fast|low CORNER=...                          model: spectrum, SNDR vs amplitude
 #   make sweep CORNER=...                                       model: SNDR over the 14 tones
+#   make finegrid CORNER=...                                    model: peak on a 0.1 dB grid
 #   make decim                                                  decimator bench and reset test
 #   make flow                                                   decimator through the stock flow
 #   make layout | drc | lvs | pex CORNER=...                    the drawn first integrator
@@ -35,10 +36,10 @@ LP_fast := 0
 LP_low := 1
 
 .PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout drc lvs pex \
-	crossings dcsweep sweep
+	crossings dcsweep sweep finegrid
 
 help:
-	@sed -n '3,19p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,20p' Makefile | sed 's/^# \{0,1\}//'
 
 check-mode:
 	@if [ -z "$(filter $(MODE),$(MODES))" ] || [ "$(words $(MODE))" != 1 ]; then \
@@ -108,6 +109,15 @@ sweep: check-corner
 	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
 	  $(PYTHON) meas/tone_sweep.py build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params \
 	  build/sim/sweep-$(CORNER) -j 2 && exit $$st
+
+# the fixed tone's peak on the fine grid (-7...-1 dBFS by 0.1 dB), ideal and corner parameters,
+# three noise seeds
+finegrid: check-corner
+	@st=0; test -f build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params || \
+	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
+	  $(PYTHON) meas/amp_grid.py build/sim/finegrid-$(CORNER) ideal=model/ideal.params \
+	  $(CORNER)=build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params --seeds 1 2 3 -j 2 \
+	  && exit $$st
 
 # ---- sinc3 decimator: the model's bitstream against a convolution (Verilator), unknown bits
 # after PD (Icarus), the stock flow at slow and fast (flow/run.sh, in build/flow)

@@ -371,6 +371,20 @@ The table below gives the estimate against ideal at each level, in % FS.
   77.46 dB at -5 dBFS, and three noise seeds move a peak by up to 0.8 dB; the specified loop
   sits on its ceiling (F1), so noise that costs even 1 dB leaves it below 78 dB. The rows stay
   pending with these figures; a tri-level quantizer is the way past the ceiling.
+- **Attempt 3 on the finest amplitude grid** (`make finegrid CORNER=tt`: the model at the
+  fixed tone, bin 73 of 2^16, on a 0.1 dB grid from -7 to -1 dBFS, 61 points, noise seeds 1, 2
+  and 3; tt parameters from the model bench's run with the 5 Ohm reference input). The table
+  below holds each seed's peak.
+
+  | parameters | seed 1 | seed 2 | seed 3 |
+  | --- | --- | --- | --- |
+  | ideal (model/ideal.params, no noise) | 77.91 dB at -4.5 dBFS | 77.91 dB | 77.91 dB |
+  | tt (schematic blocks) | 76.27 dB at -3.4 dBFS | 76.28 dB at -4.2 dBFS | 76.44 dB at -4.1 dBFS |
+
+  The ideal parameters give the same peak for every seed, because they carry no noise; they
+  land within 0.06 dB of the ideal difference equations on the same grid (77.85 dB). The finest
+  grid lifts the tt figure by at most 0.3 dB over the 0.5 dB grid of the bench (76.12 dB), so
+  it falls short by 1.6 dB for the reason given under attempt 3 above.
 - **Longer records** (make sndr, make sweep at tt; model, tt parameters). make sndr: 76.12 dB
   fast and 76.44 dB low, both at -3.5 dBFS (doc/ curves). make sweep, fast mode, peak over the
   -6...-2 dBFS grid at each of the 14 tones: 74.95 dB (22.13 kHz) to 78.13 dB (74.98 kHz),
