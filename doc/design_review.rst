@@ -6,7 +6,8 @@ Design review
 ========
 
 The plan was reviewed before any circuit (F1-F10, cases 1 and 2), the first circuit after it ran
-at every corner (R1-R11), and the repairs before the corners were closed (G1-G6). Each finding
+at every corner (R1-R11), the repairs before the corners were closed (G1-G6), and the drawn core
+with the model and the decimator (H1-H11). Each finding
 is listed below with its severity, the fix or the reason for none, the test or run that covers
 it, and its state. Schematic figures come from the transistor schematics with estimated wire
 loads; extracted figures name the drawn block.
@@ -207,3 +208,85 @@ The table below holds the findings on the repairs and the revised plan.
      - low
      - window 0.4-1.4 V; common gain fitted out
      - switch_ron, int1_sampler
+
+5. Review of the third landing
+==============================
+
+The drawn core, the model and the decimator were reviewed on the landed project, with one
+clean-clone CI run of its own (H1-H11). The table below holds its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - H1
+     - reference pins of 50 ohm with 1 nF (50 ns) recover slower than the 33 ns integrating
+       phase; extracted int1_settle 36.0-59.1 ns, 25.2-28.1 ns with ideal references
+     - high
+     - the datasheet requires each reference pin from at most 5 ohm with 1 nF at the pin; the
+       benches model exactly that; make refsweep keeps the 50 ohm figure on record
+     - STATE_H1
+   * - H2
+     - the first drawn integ1 stacks its leaves on full-height columns: about 1 pF of wiring on
+       OUTP/OUTN, 0.6 pF on VGP/VGN, P and N unequal, 156,000 um2
+     - high
+     - a compact floorplan mirrored about one centre line, straight wires, at most 600 lines
+     - STATE_H2
+   * - H3
+     - no locked row that runs the whole modulator sees a drawn device
+     - high
+     - the drawn leaves get their layout keys in signoff/sdm.toml
+     - STATE_H3
+   * - H4
+     - sndr_fast and sndr_low miss 78 dB at every corner; the noiseless loop reaches 77.46 dB
+     - medium
+     - not a design fault: three attempts recorded as out of reach in the limits; a tri-level
+       quantizer mode is the way past the ceiling
+     - model bench in every CI run, make finegrid (ideal 77.91 dB, tt 76.27-76.44 dB over three
+       seeds); unmet, in signoff/pending
+   * - H5
+     - the pending reason of int1_settle wrote a bench's source as a limit of the IP
+     - medium
+     - the row measured again after H1; a reason names the IP's own cause or the row leaves
+     - STATE_H5
+   * - H6
+     - with the OTA drawn, the planted Miller fault in its schematic moves nothing
+     - medium
+     - the second circuit fault moves to an undrawn leaf with a short bench
+     - STATE_H6
+   * - H7
+     - extracted leaves (one device a finger) take the modulator from about 385 to 605 MOS,
+       about 31 CPU-minutes at ff_cold
+     - high
+     - a 122-cycle tt and ff_cold run timed before the layout keys land; merged extraction or
+       fewer time points a cycle
+     - STATE_H7
+   * - H8
+     - the first wiring targets (OUTP 0.3 pF, VGP 0.2 pF) lie below int1_caps' own 0.36 and
+       0.19 pF
+     - low
+     - targets as routing beyond int1_caps extracted alone: 0.15 pF a output, 0.1 pF a virtual
+       ground, twins within 3 %
+     - STATE_H8
+   * - H9
+     - the out-of-reach record rested on one tone without its reason and without the finest
+       amplitude grid
+     - low
+     - bin 73, below a fifth of the band so that HD2 and HD3 fall in band; the fine grid as
+       attempt 3
+     - make finegrid at tt, recorded in the design notes; the tone is fixed in model_run.py
+   * - H10
+     - int1_sampler held only where the nets between the drawn leaves carry no capacitance
+     - medium
+     - an int1_sampler row in signoff/integ1.toml
+     - STATE_H10
+   * - H11
+     - on a loaded machine the ff_cold modulator passed its 45-minute time-out and CI failed
+     - high
+     - every bench's minutes at least 4x its slowest run's CPU minutes; the longest run shrinks
+     - STATE_H11
