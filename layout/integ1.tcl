@@ -1,9 +1,8 @@
 # ----------------------------------------------------------------------
-# integ1.tcl  first integrator drawn over the kit's generators
+# integ1.tcl  first integrator, P and N halves mirrored
 # ----------------------------------------------------------------------
 # make layout (Magic in batch, from the project root)
-# A net's metal4 column sits at the same x in every leaf, so integ1 joins stacked leaves by
-# extending the columns.
+# x = 0 is the centre line: the P half (VGP, TSP, BSP, OUTN) left, its mirror image right.
 
 set out build/layout
 file mkdir $out
@@ -12,18 +11,18 @@ cd $out
 foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
 drc off
 
-
-# ---- geometry helpers (um)
+# ---- geometry (um)
 proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
-
 proc crect {layer x y w h} {
     rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
+proc vwire {layer x y1 y2 {w 0.5}} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+proc hwire {layer y x1 x2 {w 0.5}} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 
 proc via1 {x y} { crect m1 $x $y 0.32 0.32; crect m2 $x $y 0.32 0.32; crect via1 $x $y 0.26 0.26 }
 proc via2 {x y} { crect m2 $x $y 0.38 0.38; crect m3 $x $y 0.40 0.40; crect via2 $x $y 0.28 0.28 }
@@ -47,148 +46,109 @@ proc device {gen params x y {orient {}}} {
     box [um $x] [um $y] [um $x] [um $y]
     eval getcell $gen_cache($key) $orient child 0 0
 }
+proc open_cell {name} { global current; set current $name; load $name }
 
-proc open_cell {name} {
-    global current
-    set current $name
-    load $name
-}
-
-# ---- layout grid
-set track_pitch  1.4
-set track_width  0.5
-set column_pitch 1.6
-set column_width 0.6
-set device_gap   1.5
-
-# integ1's nets, one metal4 column each, left to right. The virtual grounds and top plates come
-# first, so their tracks end before the others, each P and N pair placed mirror-wise between
-# quiet columns; the inputs come last.
-set integ1_nets {VCMI VGP TSP VSSA TSN VGN VCMO VDDA OUTP VDDT OUTN VBP BSP VBPX BSN PD VCMFB EN8
-    EN8B P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB BIT BITB VREFP VREFN VDDD VSSD VINP VINN}
-
-# Track order in a channel: the charge-summing nets away from the switched inputs, with a
-# supply track between them. A 12 fF run of VINN beside TSN moved int1 by 0.5 mV when the input
-# stepped in p2.
-proc track_rank {net} {
-    if {$net in {VGP VGN TSP TSN INP INN}} { return 0 }
-    if {$net in {VSSA VDDA VDDT VCMI VCMO}} { return 1 }
-    if {$net in {VINP VINN}} { return 3 }
-    return 2
-}
-
-proc channel_order {nets reverse} {
-    set ranked {}
-    foreach net $nets { lappend ranked [list [track_rank $net] $net] }
-    set ranked [lsort -integer -index 0 $ranked]
-    set ranks {}
+# ---- P/N twins: the mirror image of a P-half net is its N twin
+array set twin {VGP VGN TSP TSN BSP BSN OUTN OUTP INP INN S1N S1P ZN ZP ZMN ZMP AN AP BN BP
+    VINP VINN BIT BITB GPU GNU GPD GND_N NPU NNU MPD MND}
+foreach {a b} [array get twin] { set twin($b) $a }
+proc swap {net} { global twin; expr {[info exists twin($net)] ? $twin($net) : $net} }
+proc mirror {specs} {
     set out {}
-    foreach r $ranked { lappend ranks [lindex $r 0]; lappend out [lindex $r 1] }
-    # shield: a VSSA track where quiet and busy nets would otherwise meet
-    if {0 in $ranks && ([lsearch -exact $ranks 2] >= 0 || 3 in $ranks) && !(1 in $ranks)} {
-        set cut [lsearch -exact $ranks 2]
-        if {$cut < 0} { set cut [lsearch -exact $ranks 3] }
-        set out [linsert $out $cut VSSA]
-    }
-    # and one in front of the switched inputs
-    set first [lsearch -exact $out VINP]
-    if {$first < 0} { set first [lsearch -exact $out VINN] }
-    if {$first > 0 && [lindex $out [expr {$first - 1}]] ni {VSSA VDDA}} {
-        set out [linsert $out $first VSSA]
-    }
-    if {$reverse} { set out [lreverse $out] }
+    foreach s [lreverse $specs] { set t {}; foreach w $s { lappend t [swap $w] }; lappend out $t }
     return $out
 }
+proc sym {left {centre {}}} { concat $left $centre [mirror $left] }
 
-# ---- one device of a row: extents and terminal leads
-# Specs:  m TYPE W L G S D B  |  r W L A B BODY  |  s W L NX A B BODY  |  c W L TOP BOTTOM
-# Returns {half_width below above leads}; leads are {dx dy net up|down}, from the device origin.
-proc device_shape {spec} {
-    set kind [lindex $spec 0]
-    switch $kind {
+# Lanes: x of a net's vertical wire on the left; the right one mirrors its twin's.
+# Array nets next to int1_caps, then the OTA's, then the ring.
+set lanes {BSP -73.5 BSN -74.9 OUTP -76.3 OUTN -77.7 VBP -79.1 VBPX -80.5 EN8B -81.9 EN8 -83.3
+    PD -84.7 VDDT -86.1 P1B -87.5 P2B -88.9 VCMO -90.3 RSTB -91.7 RST -93.1 P2 -94.5 P1 -95.9
+    P1DB -97.3 P1D -98.7 VCMI -100.1 VINP -101.5 VDDA -103.1 VSSA -105.1}
+array set lane_l $lanes
+proc lane {net side} {
+    global lane_l
+    if {$side < 0} { return $lane_l($net) }
+    return [expr {-$lane_l([swap $net])}]
+}
+set wide {VDDA VSSA}
+
+# ---- devices. Specs: m TYPE W L G S D B | r W L A B BODY | s W L NX A B BODY | c W L TOP BOTTOM
+# shape: {half_width below above leads}, leads {dx dy net up|down} of an upright device
+proc shape {spec} {
+    switch [lindex $spec 0] {
         m {
-            lassign $spec kind type w l g s d b
+            lassign $spec k type w l g s d b
             set p [string match p* $type]
-            # generator offsets: gate pad and guard ring sit further out on a PMOS
-            set pad [expr {$p ? 0.205 : 0.16}]
-            set edge [expr {$p ? 1.095 : 0.995}]
-            set half [expr {$l / 2.0 + ($p ? 0.98 : 0.925)}]
+            set e [expr {$w / 2.0 + ($p ? 1.095 : 0.995)}]
             set sd [expr {$l / 2.0 + 0.185}]
-            set ring [expr {$l / 2.0 + 0.715}]
-            set leads [list [list 0 [expr {$w / 2.0 + $pad + 0.16}] $g up] \
-                [list [expr {-$sd}] [expr {-$w / 2.0 + 0.16}] $s down] \
-                [list $sd [expr {-$w / 2.0 + 0.16}] $d down] \
-                [list [expr {-$ring}] [expr {-$w / 2.0 + 0.16}] $b down]]
-            return [list $half [expr {$w / 2.0 + $edge}] [expr {$w / 2.0 + $edge}] $leads]
+            set yb [expr {0.16 - $w / 2.0}]
+            return [list [expr {$l / 2.0 + ($p ? 0.98 : 0.925)}] $e $e [list \
+                [list 0 [expr {$w / 2.0 + ($p ? 0.365 : 0.32)}] $g up] [list [expr {-$sd}] $yb $s down] \
+                [list $sd $yb $d down] [list [expr {-$l / 2.0 - 0.715}] $yb $b down]]]
         }
         r {
-            lassign $spec kind w l a bb body
-            set end [expr {$l / 2.0 + 1.0}]
-            set leads [list [list 0 $end $a up] [list 0 [expr {-$end}] $bb down] \
-                [list [expr {-($w / 2.0 + 0.5625)}] [expr {-$end}] $body down]]
-            set ext [expr {$l / 2.0 + 2.855}]
-            return [list [expr {$w / 2.0 + 0.775}] $ext $ext $leads]
+            lassign $spec k w l a bb body
+            set e [expr {$l / 2.0 + 1.0}]
+            set x [expr {$l / 2.0 + 2.855}]
+            return [list [expr {$w / 2.0 + 0.775}] $x $x [list [list 0 $e $a up] \
+                [list 0 [expr {-$e}] $bb down] [list [expr {-($w / 2.0 + 0.5625)}] [expr {-$e}] $body down]]]
         }
         s {
-            lassign $spec kind w l nx a bb body
-            set yt [expr {-($l / 2.0 - 1.1)}]
-            set leads [list [list -2.075 $yt $a down] [list 2.075 $yt $bb down] \
-                [list -2.815 $yt $body down]]
-            set ext [expr {$l / 2.0 + 0.775}]
-            return [list 3.025 $ext $ext $leads]
+            lassign $spec k w l nx a bb body
+            set yt [expr {1.1 - $l / 2.0}]
+            set x [expr {$l / 2.0 + 0.775}]
+            return [list 3.025 $x $x [list [list -2.075 $yt $a down] [list 2.075 $yt $bb down] \
+                [list -2.815 $yt $body down]]]
         }
         c {
-            lassign $spec kind w l top bottom
-            set leads [list [list -0.73 [expr {$l / 2.0 + 1.75}] $top up] \
-                [list -0.73 [expr {-($l / 2.0 + 0.5)}] $bottom down]]
-            return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.75}] [expr {$l / 2.0 + 2.1}] $leads]
+            lassign $spec k w l top bot
+            return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.75}] [expr {$l / 2.0 + 2.1}] \
+                [list [list -0.73 [expr {$l / 2.0 + 1.75}] $top up] [list -0.73 [expr {-($l / 2.0 + 0.5)}] $bot down]]]
         }
     }
 }
 
-# draw a device at its origin, with the landing of each lead
-proc device_draw {spec x y} {
-    set kind [lindex $spec 0]
-    switch $kind {
+# draw a device centred at x y, turned over when sy = -1 (MOS only), with its lead landings
+proc draw {spec x y sy} {
+    switch [lindex $spec 0] {
         m {
-            lassign $spec kind type w l g s d b
+            lassign $spec k type w l g s d b
             set p [string match p* $type]
-            device sky130_fd_pr__$type [list w $w l $l nf 1 m 1] $x $y
-            set pad [expr {$p ? 0.205 : 0.16}]
+            device sky130_fd_pr__$type [list w $w l $l nf 1 m 1] $x $y [expr {$sy < 0 ? "v" : ""}]
             set gh [expr {max(0.16, $l / 2.0 - 0.02)}]
-            set y0 [expr {$y + $w / 2.0 + $pad}]
-            rect m1 [expr {$x - $gh}] $y0 [expr {$x + $gh}] [expr {$y0 + 0.32}]
-            via1 $x [expr {$y0 + 0.16}]
-            # the generator's lower gate pad alone is under the metal1 minimum area
-            set y1 [expr {$y - $w / 2.0 - $pad}]
-            rect m1 [expr {$x - $gh}] [expr {$y1 - 0.32}] [expr {$x + $gh}] $y1
+            set y0 [expr {$w / 2.0 + ($p ? 0.205 : 0.16)}]
+            rect m1 [expr {$x - $gh}] [expr {$y + $sy * $y0}] [expr {$x + $gh}] [expr {$y + $sy * ($y0 + 0.32)}]
+            via1 $x [expr {$y + $sy * ($y0 + 0.16)}]
+            # the generator's other gate pad alone is under the metal1 minimum area
+            rect m1 [expr {$x - $gh}] [expr {$y - $sy * $y0}] [expr {$x + $gh}] [expr {$y - $sy * ($y0 + 0.32)}]
             set sd [expr {$l / 2.0 + 0.185}]
-            set yb [expr {$y - $w / 2.0 + 0.16}]
+            set yb [expr {$y + $sy * (0.16 - $w / 2.0)}]
             via1 [expr {$x - $sd}] $yb
             via1 [expr {$x + $sd}] $yb
             # body: contacts on the left side of the generator's guard ring
-            set ring [expr {$x - $l / 2.0 - 0.715}]
-            rect m1 [expr {$ring - 0.16}] [expr {$y - $w / 2.0}] [expr {$ring + 0.16}] [expr {$y - $w / 2.0 + 0.6}]
-            rect mcon [expr {$ring - 0.085}] [expr {$y - $w / 2.0 + 0.05}] [expr {$ring + 0.085}] [expr {$y - $w / 2.0 + 0.55}]
-            via1 $ring $yb
+            set r [expr {$x - $l / 2.0 - 0.715}]
+            rect m1 [expr {$r - 0.16}] [expr {$y - $sy * $w / 2.0}] [expr {$r + 0.16}] [expr {$y + $sy * (0.6 - $w / 2.0)}]
+            rect mcon [expr {$r - 0.085}] [expr {$y + $sy * (0.05 - $w / 2.0)}] [expr {$r + 0.085}] [expr {$y + $sy * (0.55 - $w / 2.0)}]
+            via1 $r $yb
         }
         r {
-            lassign $spec kind w l a bb body
+            lassign $spec k w l a bb body
             if {$w < 0.5} {
                 device sky130_fd_pr__res_high_po_0p35 [list w $w l $l] $x $y
             } else {
                 device sky130_fd_pr__res_high_po_0p69 [list w $w l $l wmin $w wmax $w] $x $y
             }
-            set end [expr {$l / 2.0 + 1.0}]
-            via1 $x [expr {$y + $end}]
-            via1 $x [expr {$y - $end}]
-            set ring [expr {$x - $w / 2.0 - 0.5625}]
-            rect m1 [expr {$ring - 0.16}] [expr {$y - $end - 0.3}] [expr {$ring + 0.16}] [expr {$y - $end + 0.3}]
-            rect mcon [expr {$ring - 0.085}] [expr {$y - $end - 0.25}] [expr {$ring + 0.085}] [expr {$y - $end + 0.25}]
-            via1 $ring [expr {$y - $end}]
+            set e [expr {$l / 2.0 + 1.0}]
+            via1 $x [expr {$y + $e}]
+            via1 $x [expr {$y - $e}]
+            set r [expr {$x - $w / 2.0 - 0.5625}]
+            rect m1 [expr {$r - 0.16}] [expr {$y - $e - 0.3}] [expr {$r + 0.16}] [expr {$y - $e + 0.3}]
+            rect mcon [expr {$r - 0.085}] [expr {$y - $e - 0.25}] [expr {$r + 0.085}] [expr {$y - $e + 0.25}]
+            via1 $r [expr {$y - $e}]
         }
         s {
-            lassign $spec kind w l nx a bb body
+            lassign $spec k w l nx a bb body
             device sky130_fd_pr__res_high_po_0p35 [list w $w l $l nx $nx snake 1] $x $y
             # both ends at the bottom of the snake
             set yt [expr {$y - $l / 2.0 + 1.1}]
@@ -202,7 +162,7 @@ proc device_draw {spec x y} {
             via1 [expr {$x - 2.815}] $yt
         }
         c {
-            lassign $spec kind w l top bottom
+            lassign $spec k w l top bot
             device sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] $x $y
             set xc [expr {$x - 0.73}]
             rect m3 [expr {$xc - 0.3}] [expr {$y - $l / 2.0 - 0.75}] [expr {$xc + 0.3}] [expr {$y - $l / 2.0}]
@@ -215,416 +175,404 @@ proc device_draw {spec x y} {
     }
 }
 
-# ---- a block of device rows, listed top to bottom, with its channels
-# Tracks go to tracks(CELL) as {net y x_left}; the columns are drawn later by finish_cell.
-proc rows_cell {name rows} {
-    global tracks device_gap track_pitch track_width right_edge
-    open_cell $name
-    set tracks($name) {}
+# ---- a leaf: channels and rows in turn, from the top (y = 0) down
+# A channel lists its metal3 tracks, top first; a P net and its N twin may share one y, each on
+# its own half. A row {sy devices} is centred on x = 0: gates and the upper ends of passives go
+# to the channel above, sources, drains and bodies below; sy = -1 turns the row over.
+set pitch 1.4
+proc track {cell c net x} {
+    global tx
+    set k $cell,$c,$net
+    if {![info exists tx($k)]} { set tx($k) [list $x $x]; return }
+    lassign $tx($k) a b
+    set tx($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
 
-    # place the rows: x from the left, bottoms aligned
-    set placed {}
-    set right 0
-    foreach row $rows {
-        set x 0
-        set below 0
-        set above 0
-        set items {}
-        foreach spec $row {
-            if {[lindex $spec 0] eq "gap"} { set x [expr {$x + [lindex $spec 1]}]; continue }
-            lassign [device_shape $spec] half lo hi leads
-            set x [expr {$x + $half}]
-            lappend items [list $spec $x $lo $leads]
-            set x [expr {$x + $half + $device_gap}]
-            set above [expr {max($above, $lo + $hi)}]
-        }
-        set right [expr {max($right, $x)}]
-        lappend placed [list $items $above]
-    }
-    set right_edge($name) $right
-
-    # channel nets: leads falling from the row above, then leads rising from the row below
+proc build {cell items} {
+    global pitch ty bottom mims
+    open_cell $cell
     set y 0.0
-    set nrows [llength $placed]
-    set down_prev {}
-    for {set k 0} {$k <= $nrows} {incr k} {
-        set up_nets {}
-        set down_nets {}
-        if {$k < $nrows} {
-            foreach it [lindex $placed $k 0] {
-                foreach ld [lindex $it 3] {
-                    set net [lindex $ld 2]
-                    if {[lindex $ld 3] eq "up"} {
-                        if {$net ni $up_nets} { lappend up_nets $net }
-                    } else {
-                        if {$net ni $down_nets} { lappend down_nets $net }
-                    }
+    set ch -1
+    set leads {}
+    set mims($cell) {}
+    foreach item $items {
+        if {[lindex $item 0] in {1 -1}} {
+            lassign $item sy specs
+            set x 0.0
+            set h 0.0
+            set placed {}
+            foreach s $specs {
+                if {[lindex $s 0] eq "gap"} { set x [expr {$x + [lindex $s 1]}]; continue }
+                lassign [shape $s] half lo hi ll
+                lappend placed [list $s [expr {$x + $half}] $half $lo $hi $ll]
+                set x [expr {$x + 2 * $half + 1.5}]
+                set h [expr {max($h, $lo + $hi)}]
+            }
+            set x0 [expr {(1.5 - $x) / 2.0}]
+            foreach it $placed {
+                lassign $it s dx half lo hi ll
+                set xc [expr {$x0 + $dx}]
+                set yc [expr {$sy > 0 ? $y - $hi : $y - $h + $hi}]
+                draw $s $xc $yc $sy
+                if {[lindex $s 0] eq "c"} {
+                    lappend mims($cell) [list [expr {$xc - $half}] [expr {$xc + $half}] [expr {$yc - $lo}] [expr {$yc + $hi}]]
+                }
+                foreach ld $ll {
+                    lassign $ld dx dy net dir
+                    set c [expr {($dir eq "up") == ($sy > 0) ? $ch : $ch + 1}]
+                    lappend leads [list [expr {$xc + $dx}] [expr {$yc + $sy * $dy}] $net $c]
                 }
             }
-        }
-        set channel {}
-        foreach net [channel_order $down_prev 0] { set y [expr {$y - $track_pitch}]; lappend channel [list $net $y down] }
-        foreach net [channel_order $up_nets 1] { set y [expr {$y - $track_pitch}]; lappend channel [list $net $y up] }
-        set y [expr {$y - 1.0}]
-        set chan($k) $channel
-        if {$k < $nrows} {
-            set top($k) $y
-            set y [expr {$y - [lindex $placed $k 1] - 1.0}]
-            set down_prev $down_nets
-        }
-    }
-
-    # devices, leads and tracks
-    array set xmin {}
-    for {set k 0} {$k < $nrows} {incr k} {
-        set base [expr {$top($k) - [lindex $placed $k 1]}]
-        foreach it [lindex $placed $k 0] {
-            lassign $it spec x lo leads
-            set yc [expr {$base + $lo}]
-            device_draw $spec $x $yc
-            foreach ld $leads {
-                lassign $ld dx dy net dir
-                if {$dir eq "up"} {
-                    set c $k
-                } else {
-                    set c [expr {$k + 1}]
-                }
-                set ty {}
-                foreach t $chan($c) {
-                    if {[lindex $t 0] eq $net && [lindex $t 2] eq $dir} { set ty [lindex $t 1] }
-                }
-                set lx [expr {$x + $dx}]
-                set ly [expr {$yc + $dy}]
-                rect m2 [expr {$lx - 0.16}] [expr {min($ly, $ty)}] [expr {$lx + 0.16}] [expr {max($ly, $ty)}]
-                via2 $lx $ty
-                set key "$c $net $dir"
-                if {![info exists xmin($key)] || $lx < $xmin($key)} { set xmin($key) $lx }
-            }
-        }
-    }
-    for {set c 0} {$c <= $nrows} {incr c} {
-        set left 1e9
-        foreach t $chan($c) {
-            set key "$c [lindex $t 0] [lindex $t 2]"
-            if {[info exists xmin($key)]} { set left [expr {min($left, $xmin($key))}] }
-        }
-        foreach t $chan($c) {
-            lassign $t net ty dir
-            set key "$c $net $dir"
-            # a shield track with no lead spans the whole channel
-            set x0 [expr {[info exists xmin($key)] ? $xmin($key) : $left}]
-            lappend tracks($name) [list $net $ty [expr {$x0 - 0.3}]]
-        }
-    }
-}
-
-# ---- columns: every track runs right to its net's metal4 column
-# ports: {PORT NET ...} maps the cell's ports to integ1's nets; other nets get local columns.
-proc finish_cell {name ports local_x} {
-    global tracks integ1_nets column_pitch column_width track_width bus_x segments
-    open_cell $name
-    array set map $ports
-    set local {}
-    array set lo {}
-    array set hi {}
-    foreach t $tracks($name) {
-        lassign $t net y x0
-        if {[info exists map($net)]} {
-            set x [expr {$bus_x + [lsearch $integ1_nets $map($net)] * $column_pitch}]
+            set y [expr {$y - $h}]
         } else {
-            if {$net ni $local} { lappend local $net }
-            set x [expr {$local_x + [lsearch $local $net] * $column_pitch}]
-        }
-        rect m3 $x0 [expr {$y - $track_width / 2.0}] $x [expr {$y + $track_width / 2.0}]
-        via3 $x $y
-        if {![info exists lo($net)]} { set lo($net) $y; set hi($net) $y; set cx($net) $x }
-        set lo($net) [expr {min($lo($net), $y)}]
-        set hi($net) [expr {max($hi($net), $y)}]
-    }
-    # ports with no device in this block still get a labelled piece of column
-    foreach {port net} $ports {
-        if {![info exists lo($port)]} {
-            set lo($port) -2.0
-            set hi($port) 0.0
-            set cx($port) [expr {$bus_x + [lsearch $integ1_nets $net] * $column_pitch}]
+            incr ch
+            set y [expr {$y - 1.0}]
+            set k 0
+            foreach slot $item {
+                foreach net $slot { set ty($cell,$ch,$net) [expr {$y - $k * $pitch}] }
+                incr k
+            }
+            set y [expr {$y - max(0, $k - 1) * $pitch - 1.0}]
         }
     }
-    set index 1
-    foreach {port net} $ports {
-        set x $cx($port)
-        rect m4 [expr {$x - $column_width / 2.0}] [expr {$lo($port) - 0.3}] [expr {$x + $column_width / 2.0}] [expr {$hi($port) + 0.3}]
-        box [um [expr {$x - 0.1}]] [um [expr {$hi($port) - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$hi($port) + 0.1}]]
-        label $port center metal4
-        port make $index
-        incr index
-        lappend segments($net) [list $name $lo($port) $hi($port)]
+    set bottom($cell) $y
+    # metal2 from each lead to its net's track; leads of one net that meet share one via
+    set seen {}
+    foreach ld $leads {
+        lassign $ld x yl net c
+        if {![info exists ty($cell,$c,$net)]} { error "$cell: no track for $net in channel $c" }
+        set yt $ty($cell,$c,$net)
+        set a [expr {min($yl, $yt)}]
+        set b [expr {max($yl, $yt)}]
+        set via 1
+        foreach o $seen {
+            lassign $o ox oa ob onet oyt
+            if {abs($ox - $x) >= 0.6 || $a > $ob + 0.4 || $b < $oa - 0.4} continue
+            if {$onet ne $net} {
+                if {abs($ox - $x) < 0.5 && $a < $ob && $b > $oa} { error "$cell: leads of $net and $onet cross at x $x" }
+            } elseif {$via && $oyt == $yt} {
+                hwire m2 $yt $ox $x 0.38
+                set via 0
+            }
+        }
+        lappend seen [list $x $a $b $net $yt]
+        vwire m2 $x $yl $yt 0.32
+        if {$via} { via2 $x $yt }
+        track $cell $c $net $x
     }
-    foreach net $local {
-        set x $cx($net)
-        rect m4 [expr {$x - $column_width / 2.0}] [expr {$lo($net) - 0.3}] [expr {$x + $column_width / 2.0}] [expr {$hi($net) + 0.3}]
-    }
-    return [llength $local]
 }
+
+# a metal4 riser of NET at x through all its tracks in CELL, out to the edges in ends (exports)
+proc riser {cell net x {ends {}}} {
+    global ty exp mims risers
+    set ys $ends
+    foreach key [array names ty $cell,*,$net] {
+        lassign [split $key ,] - c -
+        lappend ys $ty($key)
+        track $cell $c $net $x
+        via3 $x $ty($key)
+    }
+    if {$ys eq ""} { error "$cell: no track of $net" }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    foreach m $mims($cell) {
+        lassign $m a b c d
+        if {$x > $a - 0.6 && $x < $b + 0.6 && $hi > $c && $lo < $d} { error "$cell: riser $net crosses a MIM" }
+    }
+    lappend risers($cell) [list $x $lo $hi]
+    foreach y [concat $ys] { lappend exp($cell,$net) [list $x $y] }
+}
+# a ring net: a riser at its lane on each side (a P or N net on its own side only)
+proc ring {cell net {name {}}} {
+    global lane_l
+    if {$name eq ""} { set name $net }
+    foreach side {-1 1} {
+        if {[swap $name] ne $name && [info exists lane_l($name)] != ($side < 0)} continue
+        riser $cell $net [lane $name $side]
+    }
+}
+
+# tracks and risers drawn, ports labelled on metal4 in the order of the schematic
+proc finish {cell ports} {
+    global tx ty exp risers
+    open_cell $cell
+    foreach key [array names tx $cell,*] {
+        lassign [split $key ,] - c net
+        lassign $tx($key) a b
+        set y $ty($cell,$c,$net)
+        foreach other [array names tx $cell,$c,*] {
+            lassign $tx($other) oa ob
+            if {$other ne $key && $ty($cell,$c,[lindex [split $other ,] 2]) == $y && $oa < $b + 0.8 && $ob > $a - 0.8} {
+                error "$cell: tracks $key and $other overlap"
+            }
+        }
+        hwire m3 $y [expr {$a - 0.3}] [expr {$b + 0.3}]
+    }
+    foreach r $risers($cell) { lassign $r x lo hi; vwire m4 $x $lo $hi 0.6 }
+    set i 1
+    foreach p $ports {
+        if {![info exists exp($cell,$p)]} { error "$cell: port $p not brought out" }
+        lassign [lindex $exp($cell,$p) 0] x y
+        box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+        label $p center metal4
+        port make $i
+        incr i
+    }
+}
+# ---- a P/N twin pair of metal4 lines crossing at x = 0: the P net (a) at ya on the left and
+# at yb on the right, the N net (b) mirrored; the crossing of b runs on metal3
+proc twist {a b ya yb xl xr} {
+    if {$xl < 0} { hwire m4 $ya $xl 0 }
+    if {$xr > 0} { hwire m4 $yb 0 $xr }
+    vwire m4 0 $ya $yb
+    if {$xr > 0.8} { hwire m4 $yb [expr {-$xr}] -0.8; via3 -0.8 $yb }
+    if {$xl < -0.8} { hwire m4 $ya 0.8 [expr {-$xl}]; via3 0.8 $ya }
+    vwire m3 -0.8 [expr {$ya + 0.25}] [expr {$yb - 0.25}]
+    hwire m3 $ya -1.05 1.05
+}
+# y of a twin line at x: the P net's line is ya on the left
+proc line_y {net x ya yb} { expr {($net in {TSP BSP OUTN VGP}) == ($x < 0) ? $ya : $yb} }
 
 # ======================================================================
 # int1_caps  Cs1 and Ci1 as one common-centroid array of 250 fF units
 # ======================================================================
-# Core 5 x 8 (P: Ci1 of VGP, N: Ci1 of VGN, s: Cs1 P side, S: Cs1 N side), every kind centred,
-# inside a ring of dummies whose plates are shorted and tied to an output.
-set unit 11.03
-set unit_pitch_x 14.5
-set unit_pitch_y 20.0
+# Core 5 x 8 (P: Ci1 of VGP, N: Ci1 of VGN, s: Cs1 P side, S: Cs1 N side), every kind centred
+# and each unit's mirror image its twin, inside a ring of dummies tied to an output. Top plates
+# rise to metal5 columns, to a line at the bottom edge (VG, to the OTA) or the top (TS);
+# bottom plates drop to tracks under each row, out to lanes at each side and lines at the top.
 set caps_core {
-    {P N P N N P N P}
-    {P N s S S s N P}
-    {N P N P P N P N}
-    {P N S s s S N P}
-    {P N P N N P N P}
+    {P N N P N P P N}
+    {P s S N P s S N}
+    {P N N P N P P N}
+    {N S s P N S s P}
+    {P N N P N P P N}
 }
-array set unit_top    {P VGP N VGN s TSP S TSN}
-array set unit_bottom {P OUTN N OUTP s BSP S BSN}
-# metal5 column offsets from a unit's origin, one per top-plate net
-array set top_offset  {VGP -4.8 TSP -1.6 TSN 1.6 VGN 4.8}
-# channel tracks under each row: the outputs kept apart, 1.5 um pitch (a 0.5 um gap coupled
-# OUTP to OUTN by 160 fF across the array)
-set bottom_nets {OUTP BSP BSN OUTN}
-set bottom_pitch 1.5
-
 proc caps_cell {} {
-    global unit unit_pitch_x unit_pitch_y caps_core unit_top unit_bottom top_offset bottom_nets bottom_pitch
-    global tracks right_edge track_width
+    global caps_core exp bottom
     open_cell int1_caps
-    set tracks(int1_caps) {}
-    set rows [expr {[llength $caps_core] + 2}]
-    set cols [expr {[llength [lindex $caps_core 0]] + 2}]
-    set xr [expr {($cols - 1) * $unit_pitch_x + 8.45}]
-    set used {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set uy [expr {-$r * $unit_pitch_y}]
-        array unset left
-        for {set c 0} {$c < $cols} {incr c} {
-            set ux [expr {$c * $unit_pitch_x}]
-            if {$r == 0 || $c == 0 || $r == $rows - 1 || $c == $cols - 1} {
-                set kind D
-            } else {
-                set kind [lindex $caps_core [expr {$r - 1}] [expr {$c - 1}]]
-            }
-            # odd columns mirrored, so that VGP and VGN pass as often over the bottom-plate strips
-            set sx [expr {$c % 2 ? -1 : 1}]
-            device sky130_fd_pr__cap_mim_m3_1 [list w $unit l $unit] $ux $uy [expr {$sx < 0 ? "h" : ""}]
-            if {$kind eq "D"} {
+    array set top {P VGP N VGN s TSP S TSN}
+    array set bot {P OUTN N OUTP s BSP S BSN}
+    array set off {VGP -4.8 TSP -1.6 TSN 1.6 VGN 4.8}
+    array set slot {OUTN 0 BSP 1 BSN 2 OUTP 3}
+    # top band (TS, BS, OUT twin lines) and the VG line pair at the bottom
+    array set band {TSP {-2.2 -3.8} BSP {-5.4 -7.0} OUTN {-8.6 -10.2} VGP {-151.6 -150.0}}
+    set ybot -153.5
+    for {set r 0} {$r < 7} {incr r} {
+        set uy [expr {-17.0 - 20.0 * $r}]
+        for {set c 0} {$c < 10} {incr c} {
+            set ux [expr {($c - 4.5) * 14.5}]
+            set sx [expr {$c < 5 ? 1 : -1}]
+            device sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03} $ux $uy [expr {$sx < 0 ? "h" : ""}]
+            if {$r == 0 || $c == 0 || $r == 6 || $c == 9} {
                 # dummy: top plate shorted to the bottom-plate strip
                 rect m4 [expr {$ux + $sx * 4.4}] [expr {$uy - 2.0}] [expr {$ux + $sx * 6.1}] [expr {$uy + 2.0}]
-                set bottom [expr {($r + $c) % 2 ? "OUTN" : "OUTP"}]
+                set bn [expr {($r + $c) % 2 ? "OUTP" : "OUTN"}]
             } else {
-                set top $unit_top($kind)
-                set bottom $unit_bottom($kind)
-                set tx [expr {$ux + $sx * $top_offset($top)}]
+                set kind [lindex $caps_core [expr {$r - 1}] [expr {$c - 1}]]
+                set tn $top($kind)
+                set bn $bot($kind)
+                set tx [expr {$ux + $off($tn)}]
                 rect m4 [expr {$tx - 0.6}] [expr {$uy + 5.0}] [expr {$tx + 0.6}] [expr {$uy + 7.3}]
                 via4 $tx [expr {$uy + 6.6}]
-                if {"$c $top" ni $used} { lappend used "$c $top" }
+                set k "$tn $tx"
+                if {![info exists col($k)]} { set col($k) [list [expr {$uy + 6.6}] [expr {$uy + 6.6}]] }
+                set col($k) [list [expr {min([lindex $col($k) 0], $uy + 6.6)}] [lindex $col($k) 1]]
             }
-            # bottom plate down to its channel track
-            set k [lsearch $bottom_nets $bottom]
-            set ty [expr {$uy - 5.715 - 0.8 - $k * $bottom_pitch}]
+            # bottom plate down to its track: the P half's order on the left, mirrored on the right
+            set ty [expr {$uy - 6.515 - 1.5 * $slot([expr {$sx > 0 ? $bn : [swap $bn]}])}]
             set bx [expr {$ux - $sx * 0.73}]
             rect m3 [expr {$bx - 0.3}] $ty [expr {$bx + 0.3}] [expr {$uy - 5.5}]
             via3 $bx $ty
-            if {![info exists left($bottom)]} { set left($bottom) [expr {$bx - 0.6}] }
-        }
-        # channel tracks of the row, metal4 from the first unit on, then metal3 to the columns
-        foreach net $bottom_nets k {0 1 2 3} {
-            if {![info exists left($net)]} continue
-            set ty [expr {$uy - 5.715 - 0.8 - $k * $bottom_pitch}]
-            rect m4 $left($net) [expr {$ty - $track_width / 2.0}] $xr [expr {$ty + $track_width / 2.0}]
-            via3 [expr {$xr - 0.3}] $ty
-            lappend tracks(int1_caps) [list $net $ty [expr {$xr - 0.5}]]
+            set k "$bn [expr {-$sx}] $ty"
+            if {![info exists inner($k)] || abs($bx) < abs($inner($k))} { set inner($k) $bx }
         }
     }
-    # top-plate columns on metal5, dropped to metal3 lines under the array
-    set ybottom [expr {-($rows - 1) * $unit_pitch_y - 5.715 - 1.0 - 4 * $bottom_pitch}]
-    set k 0
-    foreach net {VGP TSP TSN VGN} {
-        set ly [expr {$ybottom - 1.5 - $k * 2.0}]
-        set xl 1e9
-        foreach cu $used {
-            lassign $cu c n
-            if {$n ne $net} continue
-            set tx [expr {$c * $unit_pitch_x + ($c % 2 ? -1 : 1) * $top_offset($net)}]
-            rect m5 [expr {$tx - 0.8}] [expr {$ly - 0.8}] [expr {$tx + 0.8}] 7.3
-            via4 $tx $ly
-            via3 $tx $ly
-            set xl [expr {min($xl, $tx - 0.6)}]
-        }
-        lappend tracks(int1_caps) [list $net $ly $xl]
-        incr k
+    # row tracks out to the lanes; lanes up to the top lines
+    foreach k [array names inner] {
+        lassign $k bn side ty
+        set lx [lane $bn $side]
+        hwire m4 $ty $lx [expr {$inner($k) - 0.3 * $side}]
+        via3 $lx $ty
+        if {![info exists lo($bn,$side)] || $ty < $lo($bn,$side)} { set lo($bn,$side) $ty }
     }
-    set right_edge(int1_caps) [expr {$xr + 1.0}]
+    foreach a {BSP OUTN} {
+        lassign $band($a) ya yb
+        foreach n [list $a [swap $a]] {
+            foreach sx {-1 1} {
+                set lx [lane $n $sx]
+                set y1 [expr {abs($lx) == 77.7 ? $ybot : $lo($n,$sx)}]
+                set yl [line_y $n $lx $ya $yb]
+                vwire m3 $lx $y1 $yl
+                via3 $lx $yl
+            }
+        }
+        twist $a [swap $a] $ya $yb [lane $a -1] [lane $a 1]
+    }
+    # top-plate columns on metal5 to their lines; VGP and VGN also up to the top edge
+    foreach k [array names col] {
+        lassign $k tn tx
+        lassign $col($k) ylo yhi
+        set a [expr {$tn in {TSP TSN} ? "TSP" : "VGP"}]
+        set yl [line_y $tn $tx {*}$band($a)]
+        set y2 [expr {$a eq "TSP" ? $yl : $yhi}]
+        set y1 [expr {$a eq "TSP" ? $ylo : $yl}]
+        if {abs($tx) > 55} { set y2 -0.8; via4 $tx -0.8; vwire m4 $tx -0.8 0.0 0.6; lappend exp(int1_caps,$tn) [list $tx 0.0] }
+        rect m5 [expr {$tx - 0.8}] [expr {$y1 - 0.8}] [expr {$tx + 0.8}] [expr {$y2 + 0.8}]
+        via4 $tx $yl
+        if {$tn eq $a} { lappend span($a,[expr {$tx < 0}]) $tx }
+    }
+    foreach a {TSP VGP} {
+        lassign $band($a) ya yb
+        twist $a [swap $a] $ya $yb [tcl::mathfunc::min {*}$span($a,1)] [tcl::mathfunc::max {*}$span($a,0)]
+    }
+    # exports: TS at the ends of its lines, BS and OUT at their lanes, VG to the OTA's inputs
+    set xts [tcl::mathfunc::min {*}$span(TSP,1)]
+    foreach {n x y1 y2} [list TSP $xts -2.2 0 BSP -73.5 -5.4 0 OUTN -77.7 -8.6 0 OUTN -77.7 $ybot $ybot \
+            VGP -50.0 -151.6 $ybot] {
+        foreach sx {-1 1} {
+            set m [expr {$sx < 0 ? $n : [swap $n]}]
+            set xx [expr {$sx * abs($x)}]
+            vwire m4 $xx $y1 $y2 0.6
+            if {$y1 == $y2} { via3 $xx $y1; crect m4 $xx $y1 0.6 0.6 }
+            lappend exp(int1_caps,$m) [list $xx $y2]
+        }
+    }
+    set bottom(int1_caps) $ybot
+    set i 1
+    foreach p {TSP BSP TSN BSN VGP VGN OUTP OUTN} {
+        lassign [lindex $exp(int1_caps,$p) end] x y
+        box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+        label $p center metal4
+        port make $i
+        incr i
+    }
 }
 
 # ======================================================================
-# int1_sw  sampling, top-plate and reset switches
+# int1_sw  sampling, top-plate and reset switches, above the array
 # ======================================================================
-# input transmission-gate sizes (NMOS W, PMOS W and L)
-set sw_in_nw 8
-set sw_in_pw 16
-set sw_in_pl 0.35
-
 proc sw_cell {} {
-    global sw_in_nw sw_in_pw sw_in_pl
-    set n nfet_01v8_lvt
-    rows_cell int1_sw [list \
-        [list \
-            [list m pfet_01v8_lvt $sw_in_pw $sw_in_pl P1DB BSP VINP VDDA] \
-            [list m pfet_01v8 4 0.15 RSTB OUTP VCMO VDDA] \
-            [list m pfet_01v8 4 0.15 RSTB OUTN VCMO VDDA] \
-            [list m pfet_01v8_lvt $sw_in_pw $sw_in_pl P1DB BSN VINN VDDA]] \
-        [list \
-            [list m $n 8 0.15 P1 TSP VCMI VSSA] \
-            [list m $n 3 0.15 P2 TSP VGP VSSA] \
-            [list m $n $sw_in_nw 0.15 P1D BSP VINP VSSA] \
-            [list m $n 2 0.15 RST VGP VCMI VSSA] \
-            [list m $n 2 0.15 RST OUTP VCMO VSSA] \
-            [list m $n 2 0.15 RST OUTN VCMO VSSA] \
-            [list m $n 2 0.15 RST VGN VCMI VSSA] \
-            [list m $n $sw_in_nw 0.15 P1D BSN VINN VSSA] \
-            [list m $n 3 0.15 P2 TSN VGN VSSA] \
-            [list m $n 8 0.15 P1 TSN VCMI VSSA]]]
+    global bottom exp
+    set nl nfet_01v8_lvt
+    set pl pfet_01v8_lvt
+    build int1_sw [list {P1D P1DB P1 P2 RST RSTB} [list 1 [sym [list \
+        {m pfet_01v8 4 0.15 RSTB OUTN VCMO VDDA} [list m $nl 2 0.15 RST OUTN VCMO VSSA] \
+        [list m $pl 8 0.35 P1DB BSP VINP VDDA] [list m $pl 8 0.35 P1DB BSP VINP VDDA] \
+        [list m $nl 8 0.15 P1D BSP VINP VSSA] [list m $nl 8 0.15 P1 TSP VCMI VSSA] \
+        [list m $nl 3 0.15 P2 TSP VGP VSSA] [list m $nl 2 0.15 RST VGP VCMI VSSA]] {{gap 92}}]] \
+        {VDDA VSSA VCMO VCMI {VINP VINN} {OUTN OUTP} {BSP BSN} {TSP TSN} {VGP VGN}}]
+    # straight down to the array's edge; the bottom plates also up to refsw
+    foreach n {TSP VGP BSP OUTN} x {-37.85 -55.55 -73.5 -77.7} {
+        set ends [expr {$n eq "BSP" ? [list 0 $bottom(int1_sw)] : $bottom(int1_sw)}]
+        riser int1_sw $n $x $ends
+        riser int1_sw [swap $n] [expr {-$x}] $ends
+    }
+    foreach n {P1D P1DB P1 P2 RST RSTB VDDA VSSA VCMO VCMI VINP VINN} { ring int1_sw $n }
+    # P1B and P2B switch nothing here: a labelled piece on their lanes
+    foreach n {P1B P2B} {
+        foreach side {-1 1} { set x [lane $n $side]; vwire m4 $x -0.5 0 0.6; lappend exp(int1_sw,$n) [list $x 0.0] }
+    }
+    finish int1_sw {VINP VINN TSP TSN BSP BSN VGP VGN OUTP OUTN VCMI VCMO P1 P1B P1D P1DB P2 P2B
+        RST RSTB VDDA VSSA}
 }
 
 # ======================================================================
-# refsw  reference switches and their gate logic
+# refsw  reference switches and their gate logic, above int1_sw
 # ======================================================================
 proc refsw_cell {} {
-    set p pfet_01v8
-    set n nfet_01v8
-    rows_cell refsw [list \
-        [list \
-            [list m $p 16 0.15 GPU VREFP BSP VDDA] \
-            [list m $p 2 0.15 BIT VDDD GPU VDDD] \
-            [list m $p 2 0.15 P2D VDDD GPU VDDD] \
-            [list m $p 4 0.15 BIT VDDD MPD VDDD] \
-            [list m $p 4 0.15 P2DB MPD GPD VDDD] \
-            [list m $p 4 0.15 P2DB MND GND_N VDDD] \
-            [list m $p 4 0.15 BITB VDDD MND VDDD] \
-            [list m $p 2 0.15 P2D VDDD GNU VDDD] \
-            [list m $p 2 0.15 BITB VDDD GNU VDDD] \
-            [list m $p 16 0.15 GNU VREFP BSN VDDA]] \
-        [list \
-            [list m $n 6 0.15 GPD VREFN BSP VSSA] \
-            [list m $n 2 0.15 BIT NPU GPU VSSA] \
-            [list m $n 2 0.15 P2D VSSD NPU VSSA] \
-            [list m $n 1 0.15 BIT VSSD GPD VSSA] \
-            [list m $n 1 0.15 P2DB VSSD GPD VSSA] \
-            [list m $n 1 0.15 P2DB VSSD GND_N VSSA] \
-            [list m $n 1 0.15 BITB VSSD GND_N VSSA] \
-            [list m $n 2 0.15 P2D VSSD NNU VSSA] \
-            [list m $n 2 0.15 BITB NNU GNU VSSA] \
-            [list m $n 6 0.15 GND_N VREFN BSN VSSA]]]
+    global bottom
+    build refsw [list {P2D P2DB {BIT BITB}} [list 1 [sym {
+        {m pfet_01v8 2 0.15 BIT VDDD GPU VDDD} {m pfet_01v8 2 0.15 P2D VDDD GPU VDDD}
+        {m pfet_01v8 4 0.15 BIT VDDD MPD VDDD} {m pfet_01v8 4 0.15 P2DB MPD GPD VDDD}
+        {m nfet_01v8 2 0.15 BIT NPU GPU VSSA} {m nfet_01v8 2 0.15 P2D VSSD NPU VSSA}
+        {m nfet_01v8 1 0.15 BIT VSSD GPD VSSA} {m nfet_01v8 1 0.15 P2DB VSSD GPD VSSA}}]] \
+        {VDDD VSSD VSSA {MPD MND} {NPU NNU} {GPU GNU} {GPD GND_N}} [list 1 [sym {
+        {m pfet_01v8 8 0.15 GPU VREFP BSP VDDA} {m pfet_01v8 8 0.15 GPU VREFP BSP VDDA}
+        {m nfet_01v8 6 0.15 GPD VREFN BSP VSSA}} {{gap 120}}]] {VREFP VREFN VDDA VSSA {BSP BSN}}]
+    riser refsw BSP -73.5 $bottom(refsw)
+    riser refsw BSN 73.5 $bottom(refsw)
+    foreach {n x} {VREFP -2.0 VREFN 2.0 VDDD -4.0 VSSD 4.0 BIT -30.0 BITB 30.0 P2D -32.0 P2DB 32.0} {
+        riser refsw $n $x 0
+    }
+    foreach n {VDDA VSSA} { ring refsw $n }
+    finish refsw {BSP BSN VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD VSSA}
 }
 
 # ======================================================================
-# cmfb  switched-capacitor common-mode loop
+# cmfb  switched-capacitor common-mode loop, under the OTA
 # ======================================================================
 proc cmfb_cell {} {
-    set p pfet_01v8
-    set n nfet_01v8
-    rows_cell cmfb [list \
-        [list \
-            [list c 6.0 6.0 VCMFB OUTP] \
-            [list c 6.0 6.0 BP AP] \
-            [list c 6.0 6.0 BN AN] \
-            [list c 6.0 6.0 VCMFB OUTN]] \
-        [list \
-            [list m $p 1 0.15 P1B AP VCMO VDDA] \
-            [list m $p 1 0.15 P1B BP VBREF VDDA] \
-            [list m $p 1 0.15 P2B AP OUTP VDDA] \
-            [list m $p 1 0.15 P2B BP VCMFB VDDA] \
-            [list m $p 2 0.15 RSTB VCMFB VBREF VDDA] \
-            [list m $p 1 0.15 P2B BN VCMFB VDDA] \
-            [list m $p 1 0.15 P2B AN OUTN VDDA] \
-            [list m $p 1 0.15 P1B BN VBREF VDDA] \
-            [list m $p 1 0.15 P1B AN VCMO VDDA]] \
-        [list \
-            [list m $n 0.5 0.15 P1 AP VCMO VSSA] \
-            [list m $n 0.5 0.15 P1 BP VBREF VSSA] \
-            [list m $n 0.5 0.15 P2 AP OUTP VSSA] \
-            [list m $n 0.5 0.15 P2 BP VCMFB VSSA] \
-            [list m $n 1 0.15 RST VCMFB VBREF VSSA] \
-            [list m $n 0.5 0.15 P2 BN VCMFB VSSA] \
-            [list m $n 0.5 0.15 P2 AN OUTN VSSA] \
-            [list m $n 0.5 0.15 P1 BN VBREF VSSA] \
-            [list m $n 0.5 0.15 P1 AN VCMO VSSA]]]
+    build cmfb [list {VCMFB {BN BP}} \
+        [list 1 [sym {{c 6.0 6.0 BN AN} {gap 3} {c 6.0 6.0 VCMFB OUTN}} {{gap 8}}]] \
+        {{OUTN OUTP} {AN AP} {BN BP} VCMFB VCMO VBREF VDDA VSSA} [list -1 [sym {
+        {m nfet_01v8 0.5 0.15 P1 AN VCMO VSSA} {m pfet_01v8 1 0.15 P1B AN VCMO VDDA}
+        {m nfet_01v8 0.5 0.15 P1 BN VBREF VSSA} {m pfet_01v8 1 0.15 P1B BN VBREF VDDA}
+        {m nfet_01v8 0.5 0.15 P2 AN OUTN VSSA} {m pfet_01v8 1 0.15 P2B AN OUTN VDDA}
+        {m nfet_01v8 0.5 0.15 P2 BN VCMFB VSSA} {m pfet_01v8 1 0.15 P2B BN VCMFB VDDA}} {
+        {m nfet_01v8 1 0.15 RST VCMFB VBREF VSSA} {m pfet_01v8 2 0.15 RSTB VCMFB VBREF VDDA}}]] \
+        {P1 P1B P2 P2B RST RSTB}]
+    riser cmfb BN -14.86
+    riser cmfb BP 14.86
+    foreach x {-2.5 2.5} { riser cmfb VCMFB $x 0 }
+    riser cmfb OUTN -77.7 0
+    riser cmfb OUTP 77.7 0
+    foreach n {VCMO VDDA VSSA P1 P1B P2 P2B RST RSTB} { ring cmfb $n }
+    ring cmfb VBREF VBP
+    finish cmfb {OUTP OUTN VCMFB VCMO VBREF P1 P1B P2 P2B RST RSTB VDDA VSSA}
 }
 
 # ======================================================================
-# ota  two-stage Miller OTA
+# ota  two-stage Miller OTA, its input pair against the array
 # ======================================================================
 proc ota_cell {} {
-    set p pfet_01v8
+    global bottom
     set pl pfet_01v8_lvt
-    set n nfet_01v8
-    set nl nfet_01v8_lvt
-
-    # tail: 4 segments of VBP in the middle of 28 of VBPX
-    set tail {}
-    for {set i 0} {$i < 32} {incr i} {
-        set g [expr {$i >= 14 && $i < 18 ? "VBP" : "VBPX"}]
-        lappend tail [list m $p 2 1 $g VDDT TAIL VDDT]
-    }
     # input pair: ABBA fingers between dummies tied to the tail
     set pair [list [list m $pl 15 0.7 TAIL TAIL TAIL TAIL]]
-    foreach side {A B B A A B B A A B B A A B B A A B B A} {
-        if {$side eq "A"} {
-            lappend pair [list m $pl 15 0.7 INP TAIL S1P TAIL]
-        } else {
-            lappend pair [list m $pl 15 0.7 INN TAIL S1N TAIL]
-        }
+    foreach s {A B B A A B B A A B B A A B B A A B B A} {
+        lappend pair [list m $pl 15 0.7 IN$s TAIL S1$s TAIL]
     }
-    lappend pair [list m $pl 15 0.7 TAIL TAIL TAIL TAIL]
-    # output loads: OUTP and OUTN alternate, the VCMFB segments in the middle of each row
-    set loads {}
-    foreach half {0 1} {
-        set row {}
-        for {set i 0} {$i < 32} {incr i} {
-            set out [expr {$i % 2 ? "OUTN" : "OUTP"}]
-            set g [expr {$i >= 14 && $i < 18 ? "VCMFB" : "VCMFBX"}]
-            lappend row [list m $p 2 1 $g VDDA $out VDDA]
-        }
-        lappend loads $row
+    set pair [string map {INA INP INB INN S1A S1P S1B S1N} [lappend pair [lindex $pair 0]]]
+    # tail and output loads: W=2 L=1 units, the VBP and VCMFB segments in the middle
+    for {set i 0} {$i < 32} {incr i} {
+        lappend tail [list m pfet_01v8 2 1 [expr {$i >= 14 && $i < 18 ? "VBP" : "VBPX"}] VDDT TAIL VDDT]
     }
-    set misc [list \
-        [list m $pl 8 0.35 LP ZP ZMP VDDA] \
-        [list m $p 2 0.5 LP VCMFBX VCMFB VDDA] \
-        [list m $p 1 0.15 LPB VDDA VCMFBX VDDA] \
-        [list m $pl 8 0.35 LP ZN ZMN VDDA]]
-    set nmos [list \
-        [list m $n 64 1 S1P VSSA OUTP VSSA] \
-        [list m $n 32 1 CMR VSSA S1P VSSA] \
-        [list m $n 1 0.15 PD VSSA S1P VSSA] \
-        [list m $nl 8 0.15 LPB ZP ZMP VSSA] \
-        [list m $n 2 0.5 LPB VCMFBX VCMFB VSSA] \
-        [list m $nl 8 0.15 LPB ZN ZMN VSSA] \
-        [list m $n 1 0.15 PD VSSA S1N VSSA] \
-        [list m $n 32 1 CMR VSSA S1N VSSA] \
-        [list m $n 64 1 S1N VSSA OUTN VSSA]]
-    set passive [list \
-        [list s 0.35 49.585 6 S1P CMR VSSA] \
-        [list c 6.9 6.9 S1P CMR] \
-        [list r 1 1 ZMP S1P VSSA] \
-        [list r 1 12 ZP ZMP VSSA] \
-        [list r 1 12 ZN ZMN VSSA] \
-        [list r 1 1 ZMN S1N VSSA] \
-        [list c 6.9 6.9 S1N CMR] \
-        [list s 0.35 49.585 6 CMR S1N VSSA]]
-    set miller [list \
-        [list c 26.3 26.3 ZP OUTP] \
-        [list c 26.3 26.3 ZN OUTN]]
-    rows_cell ota [list $tail $pair [lindex $loads 0] [lindex $loads 1] $misc $nmos $passive $miller]
+    for {set i 0} {$i < 16} {incr i} {
+        lappend loads [list m pfet_01v8 2 1 [expr {$i >= 14 ? "VCMFB" : "VCMFBX"}] VDDA OUTN VDDA]
+    }
+    set loads [sym $loads]
+    # stage 2 and stage-1 loads as W=8 fingers
+    for {set i 0} {$i < 12} {incr i} {
+        lappend nmos [expr {$i < 8 ? {m nfet_01v8 8 1 S1N VSSA OUTN VSSA} : {m nfet_01v8 8 1 CMR VSSA S1N VSSA}}]
+    }
+    build ota [list {INP INN TAIL} [list 1 $pair] {S1P S1N TAIL VDDT} [list -1 $tail] {VBP VBPX VCMFBX VCMFB} \
+        [list 1 $loads] {VDDA {OUTN OUTP}} [list -1 $loads] {VCMFB VCMFBX {S1N S1P} CMR} \
+        [list 1 [sym $nmos {{gap 3}}]] {VSSA {OUTN OUTP} {S1N S1P} {ZN ZP}} \
+        [list 1 [sym {{c 26.3 26.3 ZN OUTN} {gap 2} {r 1 12 ZN ZMN VSSA} {r 1 1 S1N ZMN VSSA} {gap 2}
+            {c 6.9 6.9 S1N CMR} {s 0.35 49.585 6 S1N CMR VSSA}} {{gap 6}}]] \
+        {{OUTN OUTP} CMR {ZMN ZMP} {S1N S1P} VSSA {ZN ZP} VDDA VCMFB VCMFBX} \
+        [list -1 [sym {{m nfet_01v8 1 0.15 PD VSSA S1N VSSA} {m nfet_01v8_lvt 8 0.15 LPB ZMN ZN VSSA}
+            {m pfet_01v8_lvt 8 0.35 LP ZMN ZN VDDA}} {{m nfet_01v8 2 0.5 LPB VCMFBX VCMFB VSSA}
+            {m pfet_01v8 2 0.5 LP VCMFBX VCMFB VDDA} {m pfet_01v8 1 0.15 LPB VDDA VCMFBX VDDA}}]] {LP LPB PD}]
+    riser ota INP -50.0 0
+    riser ota INN 50.0 0
+    foreach x {-2.5 2.5} { riser ota VCMFB $x $bottom(ota) }
+    riser ota CMR 0.0
+    foreach x {-47.5 47.5} { riser ota TAIL $x }
+    foreach {n x} {S1N -64.5 ZN -66.0 OUTN -77.7} {
+        set ends [expr {$n eq "OUTN" ? [list 0 $bottom(ota)] : {}}]
+        riser ota $n $x $ends
+        riser ota [swap $n] [expr {-$x}] $ends
+    }
+    foreach x {-72.2 72.2} { riser ota VCMFBX $x }
+    foreach n {VBP VBPX PD VDDT VDDA VSSA} { ring ota $n }
+    ring ota LP EN8B
+    ring ota LPB EN8
+    finish ota {INP INN OUTP OUTN VCMFB VBP VBPX LP LPB PD VDDA VDDT VSSA}
 }
 
 # ======================================================================
-# build the leaves, then the columns, then integ1
+# integ1: leaves stacked on the centre line, straight wires between facing ports, the ring
 # ======================================================================
 caps_cell
 sw_cell
@@ -632,60 +580,69 @@ refsw_cell
 cmfb_cell
 ota_cell
 
-set widest 0
-foreach c {int1_caps int1_sw refsw cmfb ota} { set widest [expr {max($widest, $right_edge($c))}] }
-set local_x [expr {$widest + 2.0}]
-set bus_x [expr {$local_x + 12 * $column_pitch + 2.0}]
-
-array set segments {}
-finish_cell int1_caps {TSP TSP BSP BSP TSN TSN BSN BSN VGP VGP VGN VGN OUTP OUTP OUTN OUTN} $local_x
-finish_cell int1_sw {VINP VINP VINN VINN TSP TSP TSN TSN BSP BSP BSN BSN VGP VGP VGN VGN OUTP OUTP
-    OUTN OUTN VCMI VCMI VCMO VCMO P1 P1 P1B P1B P1D P1D P1DB P1DB P2 P2 P2B P2B RST RST RSTB RSTB
-    VDDA VDDA VSSA VSSA} $local_x
-finish_cell refsw {BSP BSP BSN BSN VREFP VREFP VREFN VREFN BIT BIT BITB BITB P2D P2D P2DB P2DB
-    VDDA VDDA VDDD VDDD VSSD VSSD VSSA VSSA} $local_x
-finish_cell cmfb {OUTP OUTP OUTN OUTN VCMFB VCMFB VCMO VCMO VBREF VBP P1 P1 P1B P1B P2 P2 P2B P2B
-    RST RST RSTB RSTB VDDA VDDA VSSA VSSA} $local_x
-finish_cell ota {INP VGP INN VGN OUTP OUTP OUTN OUTN VCMFB VCMFB VBP VBP VBPX VBPX LP EN8B LPB EN8
-    PD PD VDDA VDDA VDDT VDDT VSSA VSSA} $local_x
-
-# ---- integ1: leaves stacked top to bottom, columns joined
 open_cell integ1
 set y 0.0
-array set offset {}
-foreach c {refsw int1_sw int1_caps cmfb ota} {
-    select top cell
-    load $c
-    select top cell
-    set bb [box values]
-    load integ1
-    # box values are in internal units of 5 nm
-    set height [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]
-    set top_y [expr {[lindex $bb 3] * 0.005}]
-    set offset($c) [expr {$y - $top_y}]
-    box [um 0] [um $offset($c)] [um 0] [um $offset($c)]
+foreach c {refsw int1_sw int1_caps ota cmfb} {
+    set oy($c) $y
+    box [um 0] [um $y] [um 0] [um $y]
     getcell $c child 0 0
-    set y [expr {$y - $height - 6.0}]
+    set y [expr {$y + $bottom($c) - 2.0}]
 }
-
-set integ1_ports {VINP VINN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBPX EN8 EN8B P1 P1B P1D P1DB
-    P2 P2B P2D P2DB RST RSTB BIT BITB PD VDDA VDDT VSSA VDDD VSSD}
-foreach net $integ1_nets {
-    set lo 1e9
-    set hi -1e9
-    foreach s $segments($net) {
-        lassign $s c a b
-        set lo [expr {min($lo, $a + $offset($c))}]
-        set hi [expr {max($hi, $b + $offset($c))}]
+set ybot [expr {$y + 2.0}]
+proc pts {c net} {
+    global exp oy
+    set out {}
+    foreach p $exp($c,$net) { lappend out [list [lindex $p 0] [expr {[lindex $p 1] + $oy($c)}]] }
+    return $out
+}
+# facing ports: the upper leaf's lowest export to the lower leaf's highest at the same x
+foreach {up lo pairs} {refsw int1_sw {BSP BSP BSN BSN}
+        int1_sw int1_caps {TSP TSP TSN TSN VGP VGP VGN VGN BSP BSP BSN BSN OUTN OUTN OUTP OUTP}
+        int1_caps ota {VGP INP VGN INN OUTN OUTN OUTP OUTP} ota cmfb {OUTN OUTN OUTP OUTP VCMFB VCMFB}} {
+    foreach {a b} $pairs {
+        foreach p [pts $up $a] {
+            foreach q [pts $lo $b] {
+                if {abs([lindex $p 0] - [lindex $q 0]) < 0.01 && [lindex $p 1] - [lindex $q 1] > 1.0
+                        && [lindex $p 1] - [lindex $q 1] < 3.0} {
+                    vwire m4 [lindex $p 0] [lindex $q 1] [lindex $p 1] 0.6
+                    set link($a) $p
+                }
+            }
+        }
     }
-    set x [expr {$bus_x + [lsearch $integ1_nets $net] * $column_pitch}]
-    rect m4 [expr {$x - $column_width / 2.0}] [expr {$lo - 0.3}] [expr {$x + $column_width / 2.0}] [expr {$hi + 0.3}]
-    set index [lsearch $integ1_ports $net]
-    if {$index >= 0} {
-        box [um [expr {$x - 0.1}]] [um [expr {$hi - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$hi + 0.1}]]
-        label $net center metal4
-        port make [expr {$index + 1}]
+}
+# the ring: each net's lane on both sides, from its leaves out to the block's edge
+set ytop 0.3
+set leaves {VBP {ota VBP cmfb VBREF} VBPX {ota VBPX} EN8B {ota LP} EN8 {ota LPB} PD {ota PD}
+    VDDT {ota VDDT} P1B {cmfb P1B int1_sw P1B} P2B {cmfb P2B int1_sw P2B}
+    VCMO {cmfb VCMO int1_sw VCMO} RSTB {cmfb RSTB int1_sw RSTB} RST {cmfb RST int1_sw RST}
+    P2 {cmfb P2 int1_sw P2} P1 {cmfb P1 int1_sw P1} P1DB {int1_sw P1DB} P1D {int1_sw P1D}
+    VCMI {int1_sw VCMI} VINP {int1_sw VINP} VINN {int1_sw VINN}
+    VDDA {ota VDDA cmfb VDDA int1_sw VDDA refsw VDDA} VSSA {ota VSSA cmfb VSSA int1_sw VSSA refsw VSSA}}
+foreach {net where} $leaves {
+    foreach side {-1 1} {
+        if {[swap $net] ne $net && [info exists lane_l($net)] != ($side < 0)} continue
+        set x [lane $net $side]
+        set ys {}
+        foreach {c n} $where { foreach p [pts $c $n] { if {abs([lindex $p 0] - $x) < 0.01} { lappend ys [lindex $p 1] } } }
+        if {$net in {VBP VBPX EN8B EN8 PD VDDT P1B P2B VDDA VSSA}} { lappend ys $ybot }
+        if {$net ni {VBP VBPX EN8B EN8 PD VDDT P1B P2B}} { lappend ys $ytop }
+        vwire m4 $x [expr {[tcl::mathfunc::min {*}$ys]}] [expr {[tcl::mathfunc::max {*}$ys]}] [expr {$net in $wide ? 1.2 : 0.6}]
+        if {![info exists link($net)]} { set link($net) [list $x [expr {$net in {VBP VBPX EN8B EN8 PD VDDT P1B P2B} ? $ybot + 0.2 : $ytop - 0.2}]] }
     }
+}
+foreach {n x} {VREFP -2.0 VREFN 2.0 VDDD -4.0 VSSD 4.0 BIT -30.0 BITB 30.0 P2D -32.0 P2DB 32.0} {
+    vwire m4 $x -0.5 $ytop 0.6
+    set link($n) [list $x 0.0]
+}
+set i 1
+foreach p {VINP VINN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBPX EN8 EN8B P1 P1B P1D P1DB P2 P2B P2D
+        P2DB RST RSTB BIT BITB PD VDDA VDDT VSSA VDDD VSSD} {
+    lassign $link($p) x y
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $p center metal4
+    port make $i
+    incr i
 }
 
 # ---- write
