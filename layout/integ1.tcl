@@ -49,7 +49,7 @@ proc device {gen params x y {orient {}}} {
 proc open_cell {name} { global current; set current $name; load $name }
 
 # ---- P/N twins: the mirror image of a P-half net is its N twin
-array set twin {VGP VGN TSP TSN BSP BSN OUTN OUTP INP INN S1N S1P ZN ZP ZMN ZMP AN AP BN BP
+array set twin {VGP VGN TSP TSN BSP BSN OUTN OUTP INP INN S1N S1P ZN ZP ZMN ZMP R2M R1M AN AP BN BP
     VINP VINN BIT BITB GPU GNU GPD GND_N NPU NNU MPD MND}
 foreach {a b} [array get twin] { set twin($b) $a }
 proc swap {net} { global twin; expr {[info exists twin($net)] ? $twin($net) : $net} }
@@ -60,11 +60,11 @@ proc mirror {specs} {
 }
 proc sym {left {centre {}}} { concat $left $centre [mirror $left] }
 
-# Lanes: x of a net's vertical wire on the left; the right one mirrors its twin's.
-# Array nets next to int1_caps, then the OTA's, then the ring.
-set lanes {BSP -73.5 BSN -74.9 OUTP -76.3 OUTN -77.7 VBP -79.1 VBPX -80.5 EN8B -81.9 EN8 -83.3
-    PD -84.7 VDDT -86.1 P1B -87.5 P2B -88.9 VCMO -90.3 RSTB -91.7 RST -93.1 P2 -94.5 P1 -95.9
-    P1DB -97.3 P1D -98.7 VCMI -100.1 VINP -101.5 VDDA -103.1 VSSA -105.1}
+# Lanes: x of a net's vertical wire on the left; the right one mirrors its twin's. Array nets
+# next to int1_caps, then the OTA's, then the ring; the pairs under the OTA and above the array.
+set lanes {BSP -73.5 BSN -74.9 OUTP -76.3 OUTN -77.7 VBP -79.1 P1DB -79.1 VBPX -80.3 P1D -80.3
+    EN8B -81.5 VCMI -81.5 EN8 -82.7 VINP -82.7 PD -83.9 VDDT -85.1 P1B -86.3 P2B -87.5 VCMO -88.7
+    RSTB -89.9 RST -91.1 P2 -92.3 P1 -93.5 VDDA -95.1 VSSA -97.1}
 array set lane_l $lanes
 proc lane {net side} {
     global lane_l
@@ -124,8 +124,7 @@ proc draw {spec x y sy} {
             rect m1 [expr {$x - $gh}] [expr {$y - $sy * $y0}] [expr {$x + $gh}] [expr {$y - $sy * ($y0 + 0.32)}]
             set sd [expr {$l / 2.0 + 0.185}]
             set yb [expr {$y + $sy * (0.16 - $w / 2.0)}]
-            via1 [expr {$x - $sd}] $yb
-            via1 [expr {$x + $sd}] $yb
+            foreach dx [list -$sd $sd] { via1 [expr {$x + $dx}] $yb }
             # body: contacts on the left side of the generator's guard ring
             set r [expr {$x - $l / 2.0 - 0.715}]
             rect m1 [expr {$r - 0.16}] [expr {$y - $sy * $w / 2.0}] [expr {$r + 0.16}] [expr {$y + $sy * (0.6 - $w / 2.0)}]
@@ -134,11 +133,7 @@ proc draw {spec x y sy} {
         }
         r {
             lassign $spec k w l a bb body
-            if {$w < 0.5} {
-                device sky130_fd_pr__res_high_po_0p35 [list w $w l $l] $x $y
-            } else {
-                device sky130_fd_pr__res_high_po_0p69 [list w $w l $l wmin $w wmax $w] $x $y
-            }
+            device sky130_fd_pr__res_high_po_0p69 [list w $w l $l wmin $w wmax $w] $x $y
             set e [expr {$l / 2.0 + 1.0}]
             via1 $x [expr {$y + $e}]
             via1 $x [expr {$y - $e}]
@@ -182,25 +177,19 @@ proc draw {spec x y sy} {
 set pitch 1.4
 proc track {cell c net x} {
     global tx
-    set k $cell,$c,$net
-    if {![info exists tx($k)]} { set tx($k) [list $x $x]; return }
-    lassign $tx($k) a b
-    set tx($k) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    if {[info exists tx($cell,$c,$net)]} { lassign $tx($cell,$c,$net) a b } else { lassign [list $x $x] a b }
+    set tx($cell,$c,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
 
 proc build {cell items} {
     global pitch ty bottom mims
     open_cell $cell
-    set y 0.0
-    set ch -1
-    set leads {}
+    lassign {0.0 -1 {}} y ch leads
     set mims($cell) {}
     foreach item $items {
         if {[lindex $item 0] in {1 -1}} {
             lassign $item sy specs
-            set x 0.0
-            set h 0.0
-            set placed {}
+            lassign {0.0 0.0 {}} x h placed
             foreach s $specs {
                 if {[lindex $s 0] eq "gap"} { set x [expr {$x + [lindex $s 1]}]; continue }
                 lassign [shape $s] half lo hi ll
@@ -242,18 +231,13 @@ proc build {cell items} {
         lassign $ld x yl net c
         if {![info exists ty($cell,$c,$net)]} { error "$cell: no track for $net in channel $c" }
         set yt $ty($cell,$c,$net)
-        set a [expr {min($yl, $yt)}]
-        set b [expr {max($yl, $yt)}]
-        set via 1
+        lassign [list [expr {min($yl, $yt)}] [expr {max($yl, $yt)}] 1] a b via
         foreach o $seen {
             lassign $o ox oa ob onet oyt
             if {abs($ox - $x) >= 0.6 || $a > $ob + 0.4 || $b < $oa - 0.4} continue
             if {$onet ne $net} {
                 if {abs($ox - $x) < 0.5 && $a < $ob && $b > $oa} { error "$cell: leads of $net and $onet cross at x $x" }
-            } elseif {$via && $oyt == $yt} {
-                hwire m2 $yt $ox $x 0.38
-                set via 0
-            }
+            } elseif {$via && $oyt == $yt} { hwire m2 $yt $ox $x 0.38; set via 0 }
         }
         lappend seen [list $x $a $b $net $yt]
         vwire m2 $x $yl $yt 0.32
@@ -292,32 +276,34 @@ proc ring {cell net {name {}}} {
     }
 }
 
-# tracks and risers drawn, ports labelled on metal4 in the order of the schematic
-proc finish {cell ports} {
+# ports labelled on metal4 in the schematic's order: {name x y ...}
+proc ports {pts} {
+    set i 0
+    foreach {p x y} $pts {
+        box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+        label $p center metal4
+        port make [incr i]
+    }
+}
+
+# tracks and risers drawn, then the ports
+proc finish {cell names} {
     global tx ty exp risers
     open_cell $cell
     foreach key [array names tx $cell,*] {
-        lassign [split $key ,] - c net
-        lassign $tx($key) a b
-        set y $ty($cell,$c,$net)
-        foreach other [array names tx $cell,$c,*] {
-            lassign $tx($other) oa ob
-            if {$other ne $key && $ty($cell,$c,[lindex [split $other ,] 2]) == $y && $oa < $b + 0.8 && $ob > $a - 0.8} {
-                error "$cell: tracks $key and $other overlap"
-            }
+        lassign [concat [split $key ,] $tx($key)] - c net a b
+        foreach o [array names tx $cell,$c,*] {
+            lassign [concat [split $o ,] $tx($o)] - - on oa ob
+            if {$on ne $net && $ty($o) == $ty($key) && $oa < $b + 0.8 && $ob > $a - 0.8} { error "$cell: $key meets $o" }
         }
-        hwire m3 $y [expr {$a - 0.3}] [expr {$b + 0.3}]
+        hwire m3 $ty($key) [expr {$a - 0.3}] [expr {$b + 0.3}]
     }
     foreach r $risers($cell) { lassign $r x lo hi; vwire m4 $x $lo $hi 0.6 }
-    set i 1
-    foreach p $ports {
+    foreach p $names {
         if {![info exists exp($cell,$p)]} { error "$cell: port $p not brought out" }
-        lassign [lindex $exp($cell,$p) 0] x y
-        box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-        label $p center metal4
-        port make $i
-        incr i
+        lappend pts $p {*}[lindex $exp($cell,$p) 0]
     }
+    ports $pts
 }
 # ---- a P/N twin pair of metal4 lines crossing at x = 0: the P net (a) at ya on the left and
 # at yb on the right, the N net (b) mirrored; the crossing of b runs on metal3
@@ -340,13 +326,7 @@ proc line_y {net x ya yb} { expr {($net in {TSP BSP OUTN VGP}) == ($x < 0) ? $ya
 # and each unit's mirror image its twin, inside a ring of dummies tied to an output. Top plates
 # rise to metal5 columns, to a line at the bottom edge (VG, to the OTA) or the top (TS);
 # bottom plates drop to tracks under each row, out to lanes at each side and lines at the top.
-set caps_core {
-    {P N N P N P P N}
-    {P s S N P s S N}
-    {P N N P N P P N}
-    {N S s P N S s P}
-    {P N N P N P P N}
-}
+set caps_core {{P N N P N P P N} {P s S N P s S N} {P N N P N P P N} {N S s P N S s P} {P N N P N P P N}}
 proc caps_cell {} {
     global caps_core exp bottom
     open_cell int1_caps
@@ -438,14 +418,8 @@ proc caps_cell {} {
         }
     }
     set bottom(int1_caps) $ybot
-    set i 1
-    foreach p {TSP BSP TSN BSN VGP VGN OUTP OUTN} {
-        lassign [lindex $exp(int1_caps,$p) end] x y
-        box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-        label $p center metal4
-        port make $i
-        incr i
-    }
+    foreach p {TSP BSP TSN BSN VGP VGN OUTP OUTN} { lappend pts $p {*}[lindex $exp(int1_caps,$p) end] }
+    ports $pts
 }
 
 # ======================================================================
@@ -469,9 +443,7 @@ proc sw_cell {} {
     }
     foreach n {P1D P1DB P1 P2 RST RSTB VDDA VSSA VCMO VCMI VINP VINN} { ring int1_sw $n }
     # P1B and P2B switch nothing here: a labelled piece on their lanes
-    foreach n {P1B P2B} {
-        foreach side {-1 1} { set x [lane $n $side]; vwire m4 $x -0.5 0 0.6; lappend exp(int1_sw,$n) [list $x 0.0] }
-    }
+    foreach n {P1B P1B P2B P2B} s {-1 1 -1 1} { set x [lane $n $s]; vwire m4 $x -0.5 0 0.6; lappend exp(int1_sw,$n) [list $x 0.0] }
     finish int1_sw {VINP VINN TSP TSN BSP BSN VGP VGN OUTP OUTN VCMI VCMO P1 P1B P1D P1DB P2 P2B
         RST RSTB VDDA VSSA}
 }
@@ -479,6 +451,7 @@ proc sw_cell {} {
 # ======================================================================
 # refsw  reference switches and their gate logic, above int1_sw
 # ======================================================================
+set refsw_top {VREFP -2.0 VREFN 2.0 VDDD -4.0 VSSD 4.0 BIT -30.0 BITB 30.0 P2D -32.0 P2DB 32.0}
 proc refsw_cell {} {
     global bottom
     build refsw [list {P2D P2DB {BIT BITB}} [list 1 [sym {
@@ -491,9 +464,7 @@ proc refsw_cell {} {
         {m nfet_01v8 6 0.15 GPD VREFN BSP VSSA}} {{gap 120}}]] {VREFP VREFN VDDA VSSA {BSP BSN}}]
     riser refsw BSP -73.5 $bottom(refsw)
     riser refsw BSN 73.5 $bottom(refsw)
-    foreach {n x} {VREFP -2.0 VREFN 2.0 VDDD -4.0 VSSD 4.0 BIT -30.0 BITB 30.0 P2D -32.0 P2DB 32.0} {
-        riser refsw $n $x 0
-    }
+    foreach {n x} $::refsw_top { riser refsw $n $x 0 }
     foreach n {VDDA VSSA} { ring refsw $n }
     finish refsw {BSP BSN VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD VSSA}
 }
@@ -529,9 +500,7 @@ proc ota_cell {} {
     set pl pfet_01v8_lvt
     # input pair: ABBA fingers between dummies tied to the tail
     set pair [list [list m $pl 15 0.7 TAIL TAIL TAIL TAIL]]
-    foreach s {A B B A A B B A A B B A A B B A A B B A} {
-        lappend pair [list m $pl 15 0.7 IN$s TAIL S1$s TAIL]
-    }
+    foreach s {A B B A A B B A A B B A A B B A A B B A} { lappend pair [list m $pl 15 0.7 IN$s TAIL S1$s TAIL] }
     set pair [string map {INA INP INB INN S1A S1P S1B S1N} [lappend pair [lindex $pair 0]]]
     # tail and output loads: W=2 L=1 units, the VBP and VCMFB segments in the middle
     for {set i 0} {$i < 32} {incr i} {
@@ -541,25 +510,25 @@ proc ota_cell {} {
         lappend loads [list m pfet_01v8 2 1 [expr {$i >= 14 ? "VCMFB" : "VCMFBX"}] VDDA OUTN VDDA]
     }
     set loads [sym $loads]
-    # stage 2 and stage-1 loads as W=8 fingers
+    # stage 2 and stage-1 loads as W=8 fingers, the mode switches and power-down beside them
     for {set i 0} {$i < 12} {incr i} {
         lappend nmos [expr {$i < 8 ? {m nfet_01v8 8 1 S1N VSSA OUTN VSSA} : {m nfet_01v8 8 1 CMR VSSA S1N VSSA}}]
     }
+    lappend nmos {m nfet_01v8 1 0.15 PD VSSA S1N VSSA} {m nfet_01v8_lvt 8 0.15 LPB ZMN ZN VSSA} \
+        {m pfet_01v8_lvt 8 0.35 LP ZMN ZN VDDA}
     build ota [list {INP INN TAIL} [list 1 $pair] {S1P S1N TAIL VDDT} [list -1 $tail] {VBP VBPX VCMFBX VCMFB} \
-        [list 1 $loads] {VDDA {OUTN OUTP}} [list -1 $loads] {VCMFB VCMFBX {S1N S1P} CMR} \
-        [list 1 [sym $nmos {{gap 3}}]] {VSSA {OUTN OUTP} {S1N S1P} {ZN ZP}} \
-        [list 1 [sym {{c 26.3 26.3 ZN OUTN} {gap 2} {r 1 12 ZN ZMN VSSA} {r 1 1 S1N ZMN VSSA} {gap 2}
-            {c 6.9 6.9 S1N CMR} {s 0.35 49.585 6 S1N CMR VSSA}} {{gap 6}}]] \
-        {{OUTN OUTP} CMR {ZMN ZMP} {S1N S1P} VSSA {ZN ZP} VDDA VCMFB VCMFBX} \
-        [list -1 [sym {{m nfet_01v8 1 0.15 PD VSSA S1N VSSA} {m nfet_01v8_lvt 8 0.15 LPB ZMN ZN VSSA}
-            {m pfet_01v8_lvt 8 0.35 LP ZMN ZN VDDA}} {{m nfet_01v8 2 0.5 LPB VCMFBX VCMFB VSSA}
-            {m pfet_01v8 2 0.5 LP VCMFBX VCMFB VDDA} {m pfet_01v8 1 0.15 LPB VDDA VCMFBX VDDA}}]] {LP LPB PD}]
-    riser ota INP -50.0 0
-    riser ota INN 50.0 0
+        [list 1 $loads] {VDDA {OUTN OUTP}} [list -1 $loads] {VCMFB VCMFBX LP LPB PD {S1N S1P} CMR} \
+        [list 1 [sym $nmos {{m nfet_01v8 2 0.5 LPB VCMFBX VCMFB VSSA} {m pfet_01v8 2 0.5 LP VCMFBX VCMFB VDDA}
+            {m pfet_01v8 1 0.15 LPB VDDA VCMFBX VDDA}}]] \
+        {VSSA {OUTN OUTP} VDDA VCMFBX VCMFB {ZMN ZMP} {S1N S1P} {ZN ZP}} \
+        [list 1 [sym {{c 26.3 26.3 ZN OUTN} {r 1 12 ZMN ZN VSSA} {r 1 1 ZMN S1N VSSA} {c 6.9 6.9 S1N CMR}
+            {s 0.35 25.0 6 S1N R2M VSSA} {s 0.35 25.0 6 R2M CMR VSSA}} {{gap 6}}]] \
+        {{OUTN OUTP} {ZN ZP} {S1N S1P} {R2M R1M} CMR VSSA}]
+    foreach {n x} {INP -50.0 INN 50.0} { riser ota $n $x 0 }
     foreach x {-2.5 2.5} { riser ota VCMFB $x $bottom(ota) }
     riser ota CMR 0.0
     foreach x {-47.5 47.5} { riser ota TAIL $x }
-    foreach {n x} {S1N -64.5 ZN -66.0 OUTN -77.7} {
+    foreach {n x} {S1N -73.4 ZN -74.6 OUTN -77.7} {
         set ends [expr {$n eq "OUTN" ? [list 0 $bottom(ota)] : {}}]
         riser ota $n $x $ends
         riser ota [swap $n] [expr {-$x}] $ends
@@ -574,11 +543,7 @@ proc ota_cell {} {
 # ======================================================================
 # integ1: leaves stacked on the centre line, straight wires between facing ports, the ring
 # ======================================================================
-caps_cell
-sw_cell
-refsw_cell
-cmfb_cell
-ota_cell
+foreach leaf {caps_cell sw_cell refsw_cell cmfb_cell ota_cell} { $leaf }
 
 open_cell integ1
 set y 0.0
@@ -589,71 +554,44 @@ foreach c {refsw int1_sw int1_caps ota cmfb} {
     set y [expr {$y + $bottom($c) - 2.0}]
 }
 set ybot [expr {$y + 2.0}]
-proc pts {c net} {
-    global exp oy
-    set out {}
-    foreach p $exp($c,$net) { lappend out [list [lindex $p 0] [expr {[lindex $p 1] + $oy($c)}]] }
-    return $out
-}
+proc pts {c net} { global exp oy; lmap p $exp($c,$net) { list [lindex $p 0] [expr {[lindex $p 1] + $oy($c)}] } }
 # facing ports: the upper leaf's lowest export to the lower leaf's highest at the same x
 foreach {up lo pairs} {refsw int1_sw {BSP BSP BSN BSN}
         int1_sw int1_caps {TSP TSP TSN TSN VGP VGP VGN VGN BSP BSP BSN BSN OUTN OUTN OUTP OUTP}
         int1_caps ota {VGP INP VGN INN OUTN OUTN OUTP OUTP} ota cmfb {OUTN OUTN OUTP OUTP VCMFB VCMFB}} {
     foreach {a b} $pairs {
-        foreach p [pts $up $a] {
-            foreach q [pts $lo $b] {
-                if {abs([lindex $p 0] - [lindex $q 0]) < 0.01 && [lindex $p 1] - [lindex $q 1] > 1.0
-                        && [lindex $p 1] - [lindex $q 1] < 3.0} {
-                    vwire m4 [lindex $p 0] [lindex $q 1] [lindex $p 1] 0.6
-                    set link($a) $p
-                }
-            }
-        }
+        foreach p [pts $up $a] { foreach q [pts $lo $b] {
+            lassign [concat $p $q] x1 y1 x2 y2
+            if {abs($x1 - $x2) < 0.01 && $y1 - $y2 > 1.0 && $y1 - $y2 < 3.0} { vwire m4 $x1 $y2 $y1 0.6; set link($a) $p }
+        } }
     }
 }
 # the ring: each net's lane on both sides, from its leaves out to the block's edge
 set ytop 0.3
-set leaves {VBP {ota VBP cmfb VBREF} VBPX {ota VBPX} EN8B {ota LP} EN8 {ota LPB} PD {ota PD}
-    VDDT {ota VDDT} P1B {cmfb P1B int1_sw P1B} P2B {cmfb P2B int1_sw P2B}
-    VCMO {cmfb VCMO int1_sw VCMO} RSTB {cmfb RSTB int1_sw RSTB} RST {cmfb RST int1_sw RST}
-    P2 {cmfb P2 int1_sw P2} P1 {cmfb P1 int1_sw P1} P1DB {int1_sw P1DB} P1D {int1_sw P1D}
-    VCMI {int1_sw VCMI} VINP {int1_sw VINP} VINN {int1_sw VINN}
-    VDDA {ota VDDA cmfb VDDA int1_sw VDDA refsw VDDA} VSSA {ota VSSA cmfb VSSA int1_sw VSSA refsw VSSA}}
-foreach {net where} $leaves {
+# the OTA's and cmfb's own nets come out at the bottom, the others at the top
+set below {VBP VBPX EN8B EN8 PD VDDT P1B P2B}
+array set alias {ota,EN8B LP ota,EN8 LPB cmfb,VBP VBREF}
+foreach net [concat $below {VCMO RSTB RST P2 P1 P1DB P1D VCMI VINP VINN VDDA VSSA}] {
     foreach side {-1 1} {
         if {[swap $net] ne $net && [info exists lane_l($net)] != ($side < 0)} continue
         set x [lane $net $side]
-        set ys {}
-        foreach {c n} $where { foreach p [pts $c $n] { if {abs([lindex $p 0] - $x) < 0.01} { lappend ys [lindex $p 1] } } }
-        if {$net in {VBP VBPX EN8B EN8 PD VDDT P1B P2B VDDA VSSA}} { lappend ys $ybot }
-        if {$net ni {VBP VBPX EN8B EN8 PD VDDT P1B P2B}} { lappend ys $ytop }
-        vwire m4 $x [expr {[tcl::mathfunc::min {*}$ys]}] [expr {[tcl::mathfunc::max {*}$ys]}] [expr {$net in $wide ? 1.2 : 0.6}]
-        if {![info exists link($net)]} { set link($net) [list $x [expr {$net in {VBP VBPX EN8B EN8 PD VDDT P1B P2B} ? $ybot + 0.2 : $ytop - 0.2}]] }
+        set ys [expr {$net in $below ? $ybot : $ytop}]
+        if {$net in $wide} { lappend ys $ybot }
+        foreach c {ota cmfb int1_sw refsw} {
+            set n [expr {[info exists alias($c,$net)] ? $alias($c,$net) : $net}]
+            if {![info exists exp($c,$n)]} continue
+            foreach p [pts $c $n] { if {abs([lindex $p 0] - $x) < 0.01} { lappend ys [lindex $p 1] } }
+        }
+        vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [expr {$net in $wide ? 1.2 : 0.6}]
+        if {![info exists link($net)]} { set link($net) [list $x [expr {$net in $below ? $ybot + 0.2 : $ytop - 0.2}]] }
     }
 }
-foreach {n x} {VREFP -2.0 VREFN 2.0 VDDD -4.0 VSSD 4.0 BIT -30.0 BITB 30.0 P2D -32.0 P2DB 32.0} {
-    vwire m4 $x -0.5 $ytop 0.6
-    set link($n) [list $x 0.0]
-}
-set i 1
+foreach {n x} $refsw_top { vwire m4 $x -0.5 $ytop 0.6; set link($n) [list $x 0.0] }
 foreach p {VINP VINN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBPX EN8 EN8B P1 P1B P1D P1DB P2 P2B P2D
-        P2DB RST RSTB BIT BITB PD VDDA VDDT VSSA VDDD VSSD} {
-    lassign $link($p) x y
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $p center metal4
-    port make $i
-    incr i
-}
+        P2DB RST RSTB BIT BITB PD VDDA VDDT VSSA VDDD VSSD} { lappend pts $p {*}$link($p) }
+ports $pts
 
 # ---- write
-foreach c {int1_caps int1_sw refsw cmfb ota integ1} {
-    load $c
-    save $c
-}
-foreach key [array names gen_cache] {
-    load $gen_cache($key)
-    save $gen_cache($key)
-}
-load integ1
+foreach c [concat {int1_caps int1_sw refsw cmfb ota} [lmap k [array names gen_cache] {set gen_cache($k)}] integ1] { load $c; save $c }
 gds write integ1.gds
 quit -noprompt
