@@ -510,9 +510,9 @@ proc ota_cell {} {
         lappend loads [list m pfet_01v8 2 1 [expr {$i >= 14 ? "VCMFB" : "VCMFBX"}] VDDA OUTN VDDA]
     }
     set loads [sym $loads]
-    # stage 2 and stage-1 loads as W=8 fingers, the mode switches and power-down beside them
-    for {set i 0} {$i < 12} {incr i} {
-        lappend nmos [expr {$i < 8 ? {m nfet_01v8 8 1 S1N VSSA OUTN VSSA} : {m nfet_01v8 8 1 CMR VSSA S1N VSSA}}]
+    # stage 2 and stage-1 loads as W=16 fingers, the mode switches and power-down beside them
+    for {set i 0} {$i < 6} {incr i} {
+        lappend nmos [expr {$i < 4 ? {m nfet_01v8 16 1 S1N VSSA OUTN VSSA} : {m nfet_01v8 16 1 CMR VSSA S1N VSSA}}]
     }
     lappend nmos {m nfet_01v8 1 0.15 PD VSSA S1N VSSA} {m nfet_01v8_lvt 8 0.15 LPB ZMN ZN VSSA} \
         {m pfet_01v8_lvt 8 0.35 LP ZMN ZN VDDA}
