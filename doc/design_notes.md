@@ -301,6 +301,53 @@ made them and whether they come from the schematic, an extracted layout or the m
   about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there too. The leaves are
   judged as drawn in the configuration of the drawn integrator only.
 
+- **The reference input, not the OTA, set the first placement's tail.** With each reference pin
+  from 5 Ohm and 1 nF (the reference input that the datasheet requires) the first placement's
+  extracted integ1 settles in 25.9 ns at ss_cold and 28.1 ns at ss_hot (`make pex`), against
+  59.1 and 49.0 ns with the earlier bench source of 50 Ohm. The sweep of the source is in the
+  datasheet's reference-input section (`make refsweep`).
+- **Redraw: a compact floorplan, P and N mirrored** (layout/integ1.tcl, 597 lines). Every leaf
+  is centred on the centre line with the P half (VGP, TSP, BSP, OUTN) on the left and its mirror
+  image on the right; top to bottom refsw, int1_sw, int1_caps, ota, cmfb, with supplies, clocks
+  and references on lanes down both sides. Tracks are listed by hand in each leaf, and integ1
+  joins facing ports with straight metal4 wires about 2 um long. int1_caps keeps its 5 x 8 core
+  of 250 fF units and dummy ring, rearranged so that every unit's mirror image is its twin; the
+  P and N lines cross once at the centre. Area 78,025 um2 (195 x 399 um), 50 % of the first
+  placement's 156,200. DRC zero (KLayout and Magic), LVS matched on integ1 and all five leaves,
+  and the layout fault (sense resistors without their contacts) still fails LVS.
+- **Wiring against its targets** (`signoff extract` of integ1 and of int1_caps alone, capacitance
+  only, every capacitor on the net summed). The table below gives the routing beyond int1_caps.
+
+  | net | integ1 (fF) | int1_caps alone (fF) | beyond (fF) | target (fF) | P/N twins |
+  | --- | --- | --- | --- | --- | --- |
+  | OUTP, OUTN | 727.4, 727.7 | 545.8, 545.6 | 181.7, 182.2 | 150, missed | 0.9996 |
+  | VGP, VGN | 413.8, 414.8 | 370.0, 370.2 | 43.8, 44.6 | 100 | 0.9976 |
+  | TSP, TSN | 159.1, 159.4 | 148.5, 148.7 | 10.6, 10.8 | | 0.9981 |
+  | BSP, BSN | 172.8, 172.7 | 143.9, 144.0 | 29.0, 28.7 | | 1.0004 |
+
+  Every twin is within 0.25 % (target 3 %); the first placement read VGP 587 and VGN 632 fF and
+  OUTP about 990 fF. The outputs miss 150 fF by 32 fF. Cause: 71 fF of the 182 fF is the OTA's
+  own Miller capacitor, whose drawn MIM extracts 61.2 fF from its top plate (ZP) to its bottom
+  plate (OUTP) and 10.2 fF from the bottom plate to the substrate; the wiring and the other
+  leaves' metal make 111 fF. No floorplan removes that fringe, and turning the capacitor over
+  would move only the 10 fF and needs a change of the schematic, which the settling margin does
+  not call for. The one asymmetry left is the input pair's gate tracks at two heights (35.0
+  against 35.4 fF in the OTA alone).
+- **int1_settle on the redrawn integ1** (`make pex`, extracted, 5 Ohm references): 21.57 ns at
+  tt, 25.48 ns at ss_hot, 21.80 ns at ss_cold and 17.45 ns at ff_cold, against 30 ns, with the
+  sampler figure at 0.060-0.085 %. The drawn OTA (ota1_ac on integ1.toml, eight runs): gain
+  65.3-71.0 dB, PM 60.8 deg at worst (ff_cold, fast), CM PM 55.8 deg at worst (ss_cold, fast).
+- **Failures met while redrawing.** The array's side lanes came within 1.26 um of the outer
+  units' MIM (capm.11, 1.34 um) and 1.05 um of their bottom plates (capm.2b_a, 1.2 um): every
+  lane moved 0.5 um out. Two leads of one net landing 0.4-0.5 um apart on one track left a
+  metal2 gap under 0.14 um and two via2 0.06 um apart: the second lead joins the first one's
+  via with a metal2 bar. Metal3 crossings of the twin lines drawn 0.4 um wide left notches at
+  their via landings: drawn 0.5 um. Zero-length metal4 export pads fell under the metal4 minimum
+  area: 0.6 um squares. The sense resistors, as one snake of six 49.585 um segments, made the
+  OTA's passive row 51 um high: each is now two series snakes of six 25 um segments (294.03 um
+  extracted against the schematic's 294). The stage-2 NMOS as 8 fingers of 8 um gave 151 MOS in
+  the drawn OTA; 4 x 16 um (M5, M6) and 2 x 16 um (M3, M4) give 139.
+
 ## Crossings and DC transfer (outside CI)
 
 - **Crossings** (`make crossings`, schematic, each block's shortest bench): at ss, 1.62 V,
