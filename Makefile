@@ -12,6 +12,7 @@
 #   make layout | drc | lvs | pex CORNER=...                    the drawn first integrator
 #   make crossings                                              block benches at the crossings
 #   make dcsweep CORNER=...                                     modulator at seven DC levels
+#   make refsweep [CORNER=ss_hot]                               extracted int1 against reference source
 #   make test                                                   the measurement tests (pytest)
 #   make check                                                  the tests, then signoff run on
 #                                                               every configuration in signoff/
@@ -35,10 +36,10 @@ LP_fast := 0
 LP_low := 1
 
 .PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout drc lvs pex \
-	crossings dcsweep sweep
+	crossings dcsweep sweep refsweep
 
 help:
-	@sed -n '3,19p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,20p' Makefile | sed 's/^# \{0,1\}//'
 
 check-mode:
 	@if [ -z "$(filter $(MODE),$(MODES))" ] || [ "$(words $(MODE))" != 1 ]; then \
@@ -157,3 +158,16 @@ lvs: layout
 # capacitance-only extraction, then int1_settle on the extracted integ1
 pex: check-corner layout
 	signoff sim $(INTEG1) int1_settle --corner $(CORNER) --at lp=0 -j 1 --out build/sim/$@-$(CORNER)
+
+# ---- outside CI: int1_settle on the extracted integ1 against the reference source resistance
+# (1 nF at each pin, rref in benches/sources.inc). ss_hot is the worst corner at 5 Ohm. The table
+# fails unless every run read back its own rref. The 30 ns row misses at a weak source, so the
+# verdict of signoff sim stays in the log and the table's status is make's.
+RREFS := 5,10,20,50
+
+refsweep: CORNER = ss_hot
+refsweep: check-corner layout
+	@mkdir -p build/sim
+	signoff sim $(INTEG1) int1_settle --corner $(CORNER) --at lp=0 --at rref=$(RREFS) -j 2 \
+	  --out build/sim/refsweep-$(CORNER) 2>&1 | tee build/sim/refsweep-$(CORNER).log
+	@$(PYTHON) meas/ref_table.py build/sim/refsweep-$(CORNER).log $(RREFS)

@@ -58,6 +58,10 @@ let outd = v(x1p) - v(x1n)
 let u    = v(vinp) - v(vinn)
 let vref = v(vrefp) - v(vrefn)
 wrdata settle.txt v(p2) v(rst) outd u vref v(bit)
+* reference source as simulated, read back from the resistors (make refsweep checks it)
+let ref_p_ohm = @rrp[resistance]
+let ref_n_ohm = @rrn[resistance]
+print ref_p_ohm ref_n_ohm
 * CPU seconds for the README's table
 rusage time
 .endc

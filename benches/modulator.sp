@@ -26,7 +26,10 @@ run
 * power taken back counts negative
 let ptot = -(v(vdda)*(i(VDDA) + i(VDT1) + i(VDT2)) + v(vddd)*i(VDDD) + v(vib)*i(VIB) + v(vrp_s)*i(VRP) + v(vrn_s)*i(VRN) + v(vcmi)*i(VCI) + v(vcmo)*i(VCO))
 let x2 = v(xdut.x2p) - v(xdut.x2n)
-wrdata modulator.txt v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2
+* reference currents drawn from each source, positive out of the source into the pin
+let irefp = -i(VRP)
+let irefn = -i(VRN)
+wrdata modulator.txt v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2 irefp irefn
 * CPU seconds for the README's table
 rusage time
 .endc

@@ -8,11 +8,13 @@ VDT1 vddt1 0 {vdd}
 VDT2 vddt2 0 {vdd}
 
 * reference input as the datasheet requires: at most 5 Ohm, 1 nF to VSSA at each pin
+* rref is swept by make refsweep (--at rref=...); a later .param of the same name overrides it.
+.param rref = 5
 VRP vrp_s 0 1.3
-RRP vrp_s vrefp 5
+RRP vrp_s vrefp {rref}
 CRP vrefp 0 1n
 VRN vrn_s 0 0.5
-RRN vrn_s vrefn 5
+RRN vrn_s vrefn {rref}
 CRN vrefn 0 1n
 
 VCI vcmi 0 0.6

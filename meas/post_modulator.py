@@ -1,11 +1,14 @@
 # ----------------------------------------------------------------------------------------------
 # post_modulator.py  post script of the modulator bench
 # ----------------------------------------------------------------------------------------------
-"""modulator: bit-density error at +-FS/2, power and quantizer decisions, from modulator.txt.
+"""modulator: bit-density error at +-FS/2, power, reference currents and quantizer decisions,
+from modulator.txt.
 
-Columns: time v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2. BIT is sampled at each falling
-CLK edge after PD falls. Fast mode: cycles 0..349 at +FS/2 and 350..699 at -FS/2, each half's
-density over its cycles 50..349. Low-power mode runs 30 cycles a half for its power figure only.
+Columns: time v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2 irefp irefn. BIT is sampled at
+each falling CLK edge after PD falls. Fast mode: cycles 0..349 at +FS/2 and 350..699 at -FS/2,
+each half's density over its cycles 50..349. Low-power mode runs 30 cycles a half for its power
+figures only. Power and the mean current drawn from VREFP and VREFN (iref_p_ua, iref_n_ua,
+positive out of the source) are averaged over the same whole periods of both halves.
 Run from the project root: python3 meas/post_modulator.py (or python3 -m meas.post_modulator).
 """
 import sys
@@ -28,7 +31,7 @@ def main():
     half, skip = HALF[lp], SKIP[lp]
     w = wavefile.read(postenv.data_file("modulator.txt"),
                       ["time", "v(clk)", "v(pd)", "v(bit)", "ptot", "v(xdut.p1)", "v(xdut.rst)",
-                       "x2"])
+                       "x2", "irefp", "irefn"])
     t, clk = w["time"], w["v(clk)"]
     t_pd, t_back = clock.pd_release(t, w["v(pd)"], vdd / 2)
     falls = clock.edges_after(t, clk, vdd / 2, "fall", t_pd, 2 * half, t_back)
@@ -48,6 +51,8 @@ def main():
         figures.update(bitdensity.errors(d_pos, d_neg))
         figures.update(d_pos=d_pos, d_neg=d_neg)
     figures.update(power_mw=abs(power.average_mw(t, w["ptot"], windows)),
+                   iref_p_ua=power.average_ua(t, w["irefp"], windows),
+                   iref_n_ua=power.average_ua(t, w["irefn"], windows),
                    wrong_decisions=wrong, judged_decisions=judged)
     postenv.emit(figures)
 

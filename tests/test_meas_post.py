@@ -55,6 +55,9 @@ def test_modulator_ideal(tmp_path, as_module):
     assert f["err_neg_pct"] == pytest.approx(100 * (d_neg + 0.5), rel=1e-5)
     assert f["err_pct"] == pytest.approx(max(abs(f["err_pos_pct"]), abs(f["err_neg_pct"])))
     assert f["power_mw"] == pytest.approx(4.0, abs=1e-3)    # 3 mW and 5 mW halves, not 20 mW
+    # drawn from each reference, positive out of the source, over the same periods
+    assert f["iref_p_ua"] == pytest.approx(15.0, abs=1e-3)  # 10 and 20 uA halves, not 50 uA
+    assert f["iref_n_ua"] == pytest.approx(-7.5, abs=1e-3)  # -5 and -10 uA halves, not +20 uA
     assert f["wrong_decisions"] == mc.MOD_WRONG == 2
     assert f["judged_decisions"] == mc.MOD_JUDGED > 600
 
@@ -68,10 +71,18 @@ def test_modulator_low_power_record(tmp_path):
     text = "\n".join([lines[0]] + [" ".join(r) for r in rows]) + "\n"
     rc, f, err = run("modulator", tmp_path, text, SIGNOFF_LP="1")
     assert rc == 0, err
-    assert set(f) == {"power_mw", "wrong_decisions", "judged_decisions"}
+    assert set(f) == {"power_mw", "iref_p_ua", "iref_n_ua", "wrong_decisions",
+                      "judged_decisions"}
     # cycles 10..29 and 40..59: 30 cycles at 20 mW, 10 (cycles 50..59) at 3 mW
     assert f["power_mw"] == pytest.approx(15.75, abs=1e-3)
+    assert f["iref_p_ua"] == pytest.approx(40.0, abs=1e-3)   # 30 at 50 uA, 10 at 10 uA
+    assert f["iref_n_ua"] == pytest.approx(13.75, abs=1e-3)  # 30 at +20 uA, 10 at -5 uA
     assert f["wrong_decisions"] == 0                         # cycle 1 is in reset; 100 is beyond
+
+
+@pytest.mark.parametrize("col", [8, 9])
+def test_modulator_without_a_reference_current(tmp_path, col):
+    fails("modulator", tmp_path, drop_column(case("modulator"), col), "missing column")
 
 
 def test_modulator_without_mode(tmp_path):
@@ -285,4 +296,5 @@ def test_pd_low_in_the_window(tmp_path):
 
 
 def test_case_files_are_small():
-    assert sum(p.stat().st_size for p in CASES.glob("*.txt")) < 200e3
+    # 217 kB with the modulator's two reference-current columns
+    assert sum(p.stat().st_size for p in CASES.glob("*.txt")) < 250e3

@@ -1,4 +1,4 @@
-"""meas.power: time-weighted mean power over windows, in mW."""
+"""meas.power: time-weighted mean power and current over windows, in mW and uA."""
 import sys
 from pathlib import Path
 
@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import MeasError  # noqa: E402
-from meas.power import average_mw  # noqa: E402
+from meas.power import average_mw, average_ua  # noqa: E402
 
 T = 100e-9
 
@@ -48,3 +48,8 @@ def test_bad_windows():
         average_mw(t, p, [(0, 3 * T)])
     with pytest.raises(MeasError, match="empty"):
         average_mw(t, p, [(T, T / 2)])
+
+
+def test_current_in_microamps_with_its_sign():
+    t, i = square(10, 0.25, -50e-6, 10e-6)
+    assert average_ua(t, i, [(0, 10 * T)]) == pytest.approx(-5.0, rel=1e-9)

@@ -67,6 +67,17 @@ def modulator_power(cycle):
     return -20e-3 if cycle >= 0 else 0.0
 
 
+def modulator_references(cycle):
+    """(irefp, irefn) in A of a cycle, positive out of the source: VREFP 10 uA and 20 uA in the
+    measured halves (mean 15 uA), VREFN -5 uA and -10 uA (mean -7.5 uA); 50 uA and +20 uA while
+    settling."""
+    if 50 <= cycle < 350:
+        return [1e-5, -5e-6]
+    if 400 <= cycle < 700:
+        return [2e-5, -1e-5]
+    return [5e-5, 2e-5] if cycle >= 0 else [0.0, 0.0]
+
+
 def _clocked_rows(bits, period, with_power):
     def values(c):    # (bit voltage, ptot) of cycle c; cycles outside the bits hold BIT low
         bit = VDD if 0 <= c < len(bits) and bits[c] > 0 else 0.0
@@ -76,19 +87,24 @@ def _clocked_rows(bits, period, with_power):
         x2 = MOD_X2[c] if 0 <= c < len(MOD_X2) else 0.0
         return [clk, VDD if c < MOD_RST else 0.0, x2] if with_power else []
 
+    def references(c):
+        return modulator_references(c) if with_power else []
+
     rows = []
     for k in range(K0 + len(bits) + 2):
         c = k - K0
-        rows.append([k * period, 0.0, VDD if c <= 0 else 0.0] + values(c - 1) + loop(c, 0.0))
-        rows.append([k * period + EDGE, VDD, VDD if c < 0 else 0.0] + values(c) + loop(c, VDD))
+        rows.append([k * period, 0.0, VDD if c <= 0 else 0.0] + values(c - 1) + loop(c, 0.0)
+                    + references(c - 1))
+        rows.append([k * period + EDGE, VDD, VDD if c < 0 else 0.0] + values(c) + loop(c, VDD)
+                    + references(c))
         rows.append([k * period + period / 2, VDD, VDD if c < 0 else 0.0] + values(c)
-                    + loop(c, VDD))
+                    + loop(c, VDD) + references(c))
     return rows
 
 
 def write_modulator():
     _write("modulator_ideal.txt", ["time", "v(clk)", "v(pd)", "v(bit)", "ptot", "v(xdut.p1)",
-                                   "v(xdut.rst)", "x2"],
+                                   "v(xdut.rst)", "x2", "irefp", "irefn"],
            _clocked_rows(MOD_BITS, T_FAST, True))
 
 
