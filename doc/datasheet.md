@@ -62,14 +62,50 @@ The design is simulated at the corners below (kit models, junction areas on ever
 | ss_cold | slow | 1.62 V | -40 C | high R and C |
 | ff_cold | fast | 1.98 V | -40 C | low R and C |
 
-The benches drive every input through a real source impedance: references through 50 ohm with
-1 nF at the pin, inputs through 100 ohm, the clock through 50 ohm with 1 ns edges, IBIAS from a
-PMOS mirror.
+The benches drive every input through a real source impedance: each reference as section 4
+requires (5 ohm with 1 nF at the pin), inputs through 100 ohm, the clock through 50 ohm with 1 ns
+edges, IBIAS from a PMOS mirror.
 
-## 4. Electrical characteristics
+## 4. Reference input
 
-The figures below come from one whole CI run on a clean clone (2026-12-24). Each names its view:
-"schematic" is the transistor netlist with estimated wire loads (`signoff run signoff/sdm.toml`),
+VREFP and VREFN charge the bottom plates of the sampling capacitor Cs1 and of integ2's DAC
+capacitors at the start of every p2 phase. Each pin therefore takes a charge packet every clock
+and must recover within the integrating phase of about 33 ns in fast mode. Each pin must be driven
+from a source of at most 5 ohm with 1 nF to VSSA at the pin, so that |Z| <= 5 ohm from DC to
+30 MHz. The pin then recovers with a time constant of 5 ns. The benches model exactly this source
+(5 ohm, 1 nF at each pin).
+
+The table below gives the mean current drawn from each reference, positive out of the source.
+It was measured at tt with DC inputs at +-FS/2 and the source above, over the same clock cycles
+as the power figure (schematic, modulator bench, `signoff sim signoff/sdm.toml modulator --corner
+tt --at lp=0` and `--at lp=1`). The mean current of VREFN is negative, so its source must sink
+current. The mean current scales with the clock rate, and its drop across 5 ohm is 30 uV in fast
+mode.
+
+| mode | VREFP | VREFN | unit | view |
+|---|---|---|---|---|
+| fast (LP = 0) | 6.10 | -5.94 | uA | schematic |
+| low power (LP = 1) | 0.77 | -0.74 | uA | schematic |
+
+A weaker source lengthens the first integrator's settling. The table below gives int1_settle on
+the extracted integ1 at ss_hot, its worst corner with the required source, against the source
+resistance with 1 nF at each pin (`make refsweep`, on the first placement of the drawn integ1 as
+built by layout/integ1.tcl at main 2b0db3f). The specification's limit is 30 ns.
+
+| source resistance | settling to 0.1 % | view |
+|---|---|---|
+| 5 ohm | 28.1 ns | extracted |
+| 10 ohm | 27.7 ns | extracted |
+| 20 ohm | 32.6 ns | extracted |
+| 50 ohm | 49.0 ns | extracted |
+
+A source of 20 ohm or more misses the limit at this corner.
+
+## 5. Electrical characteristics
+
+The figures below come from one whole CI run on a clean clone (2026-12-24), made with each
+reference through 50 ohm with 1 nF at the pin. Each names its view: "schematic" is the transistor
+netlist with estimated wire loads (`signoff run signoff/sdm.toml`),
 "extracted" is the drawn first integrator with its extracted capacitance (`signoff run
 signoff/integ1.toml`), "model" is the real-number model with the parameters that the block benches
 derive at that corner in the same run. Minimum and maximum are over the four corners and the modes
@@ -98,9 +134,12 @@ that the row names; limits are the specification's.
 The model's noise at each integrator is an estimate from .noise with flicker and from kT/C, so
 the SNDR figures carry that estimate. The SNDR rows and the drawn first integrator's settling are
 unmet. The design notes (sections "Model and decimator" and "Layout of the first integrator") give
-the attempts and their figures, and the rows stand in the pending list of the sign-off.
+the attempts and their figures, and the rows stand in the pending list of the sign-off. The drawn
+first integrator's settling above was measured with the 50 ohm references. With the source that
+section 4 requires, the same layout settles in 25.2 ns at tt, 25.2 ns at ff_cold, 25.9 ns at
+ss_cold and 28.1 ns at ss_hot (extracted, `make pex` at each corner).
 
-## 5. Modes, power-down and wake
+## 6. Modes, power-down and wake
 
 LP selects the mode and may change only while PD = 1. While PD = 1 every bias segment is off, the
 OTA outputs and the common-mode nodes are parked, the phase generator holds its phases low and the
@@ -110,7 +149,7 @@ which the integrators are held at their common mode. Every OTA tail is within 2 
 current 0.48 us after release in fast mode and 1.40 us in low-power mode at the worst corner
 (schematic, wake bench). The first 50 bits after release are settling and should be discarded.
 
-## 6. Decimator
+## 7. Decimator
 
 The decimator is a Hogenauer sinc3 with R = 88 and 21-bit registers. It outputs at fs/88
 (160 kS/s fast, 20 kS/s low power) with a droop of 11.8 dB at 80 kHz, so it serves DC and slow
@@ -126,7 +165,7 @@ release. The figures below come from the decimator's own benches (make decim, ma
 | hold slack, slow / fast | 0.82 / 0.23 ns |
 | routing and antenna violations | 0 |
 
-## 7. Typical performance curves
+## 8. Typical performance curves
 
 The curves below are drawn by doc/plots.py from the runs named in each title.
 
