@@ -67,6 +67,17 @@ def modulator_power(cycle):
     return -20e-3 if cycle >= 0 else 0.0
 
 
+def modulator_references(cycle):
+    """(irefp, irefn) in A of a cycle, positive out of the source: VREFP 10 uA and 20 uA in the
+    measured halves (mean 15 uA), VREFN -5 uA and -10 uA (mean -7.5 uA); 50 uA and +20 uA while
+    settling."""
+    if 50 <= cycle < 350:
+        return [1e-5, -5e-6]
+    if 400 <= cycle < 700:
+        return [2e-5, -1e-5]
+    return [5e-5, 2e-5] if cycle >= 0 else [0.0, 0.0]
+
+
 def _clocked_rows(bits, period, with_power):
     def values(c):    # (bit voltage, ptot) of cycle c; cycles outside the bits hold BIT low
         bit = VDD if 0 <= c < len(bits) and bits[c] > 0 else 0.0
@@ -84,6 +95,19 @@ def _clocked_rows(bits, period, with_power):
         rows.append([k * period + period / 2, VDD, VDD if c < 0 else 0.0] + values(c)
                     + loop(c, VDD))
     return rows
+
+
+def with_references(text):
+    """The modulator case with irefp and irefn appended, row by row as the clocked rows run
+    (the period's first row still holds the previous cycle). Added when a test reads the case,
+    so that the committed case files stay small."""
+    lines = text.splitlines()
+    out = [lines[0] + " irefp irefn"]
+    for i, line in enumerate(lines[1:]):
+        c = i // 3 - K0
+        ref = modulator_references(c - 1 if i % 3 == 0 else c)
+        out.append(line + " " + " ".join(f"{x:.9g}" for x in ref))
+    return "\n".join(out) + "\n"
 
 
 def write_modulator():
