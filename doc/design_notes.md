@@ -399,6 +399,26 @@ The table below gives the estimate against ideal at each level, in % FS.
 | +0.50 | -0.0044 | +0.0221 |
 | +0.75 | +0.0287 | +0.0375 |
 
+- **Crossings with the 5 Ohm reference input** (`make crossings`, schematic, 24.3 CPU-minutes in
+  all). Every row held in its own mode at every crossing except two, both already on record:
+  phase_gen's power-down current at ff, 1.62 V, 125 C (8.47 uA fast, 8.58 uA low power, against
+  the project's 0.1 uA; leakage, still in signoff/pending) and the stretch row ota1_gain_aim
+  there (60.19 dB fast against 66 dB; the binding 60 dB row holds by 0.19 dB). The sampler reads
+  0.0187 % at ff with high R and C, 0.0319 % at ff, 1.62 V, 125 C, 0.0066 % at ss with low R and C
+  and 0.0075 % at ss_cold; int1_settle 13.6-17.5 ns (12.5-27.9 ns with the 50 Ohm source); the
+  low-power wake 0.836 us at ff, 1.62 V, 125 C and 1.405 us at ss_cold; ota1_cm_pm 54.5 deg at
+  ss with low R and C, the lowest; q_tdec 1.87 ns at ss_cold; switch Ron 1.564 kOhm at worst.
+  A row of the other mode reads "missed" in `signoff sim`, which holds every row at the one
+  mode given; each of those holds in its own mode.
+- **DC transfer at ss_cold with the 5 Ohm reference input** (`make dcsweep CORNER=ss_cold` run
+  with two levels at a time, schematic, 350 cycles a level, 39.6 CPU-minutes). Every level lies
+  within 0.016 % FS of ideal, against 0.047 % FS with the 50 Ohm source; the errors come in steps
+  of 0.0022 % FS, the estimate's resolution over 300 cycles. The tt column above was not rerun.
+
+  | level (FS) | -0.75 | -0.50 | -0.25 | 0 | +0.25 | +0.50 | +0.75 |
+  | --- | --- | --- | --- | --- | --- | --- | --- |
+  | error (% FS) | +0.0066 | +0.0044 | +0.0022 | +0.0088 | -0.0022 | +0.0044 | -0.0155 |
+
 ## Model and decimator
 
 - **Peak SNDR misses 78 dB on the model** (`signoff sim signoff/sdm.toml model`, each corner's
