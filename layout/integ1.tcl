@@ -326,7 +326,9 @@ proc line_y {net x ya yb} { expr {($net in {TSP BSP OUTN VGP}) == ($x < 0) ? $ya
 # and each unit's mirror image its twin, inside a ring of dummies tied to an output. Top plates
 # rise to metal5 columns, to a line at the bottom edge (VG, to the OTA) or the top (TS);
 # bottom plates drop to tracks under each row, out to lanes at each side and lines at the top.
-set caps_core {{P N N P N P P N} {P s S N P s S N} {P N N P N P P N} {N S s P N S s P} {P N N P N P P N}}
+# Each Cs1 unit sits between a VGP and a VGN unit: a bottom plate coupled more to its own
+# virtual ground carries the last BIT into int1 (0.9 fF more read 0.068 % on int1_sampler).
+set caps_core {{P N N P N P P N} {s N N S s P P S} {P N N P N P P N} {S P P s S N N s} {P N N P N P P N}}
 proc caps_cell {} {
     global caps_core exp bottom
     open_cell int1_caps
@@ -436,7 +438,7 @@ proc sw_cell {} {
         [list m $nl 3 0.15 P2 TSP VGP VSSA] [list m $nl 2 0.15 RST VGP VCMI VSSA]] {{gap 92}}]] \
         {VDDA VSSA VCMO VCMI {VINP VINN} {OUTN OUTP} {BSP BSN} {TSP TSN} {VGP VGN}}]
     # straight down to the array's edge; the bottom plates also up to refsw
-    foreach n {TSP VGP BSP OUTN} x {-37.85 -55.55 -73.5 -77.7} {
+    foreach n {TSP VGP BSP OUTN} x {-52.35 -55.55 -73.5 -77.7} {
         set ends [expr {$n eq "BSP" ? [list 0 $bottom(int1_sw)] : $bottom(int1_sw)}]
         riser int1_sw $n $x $ends
         riser int1_sw [swap $n] [expr {-$x}] $ends
