@@ -316,16 +316,17 @@ made them and whether they come from the schematic, an extracted layout or the m
   placement's 156,200. DRC zero (KLayout and Magic), LVS matched on integ1 and all five leaves,
   and the layout fault (sense resistors without their contacts) still fails LVS.
 - **Wiring against its targets** (`signoff extract` of integ1 and of int1_caps alone, capacitance
-  only, every capacitor on the net summed). The table below gives the routing beyond int1_caps.
+  only, every capacitor on the net summed; final layout). The table below gives the routing
+  beyond int1_caps.
 
   | net | integ1 (fF) | int1_caps alone (fF) | beyond (fF) | target (fF) | P/N twins |
   | --- | --- | --- | --- | --- | --- |
-  | OUTP, OUTN | 727.4, 727.7 | 545.8, 545.6 | 181.7, 182.2 | 150, missed | 0.9996 |
-  | VGP, VGN | 413.8, 414.8 | 370.0, 370.2 | 43.8, 44.6 | 100 | 0.9976 |
-  | TSP, TSN | 159.1, 159.4 | 148.5, 148.7 | 10.6, 10.8 | | 0.9981 |
-  | BSP, BSN | 172.8, 172.7 | 143.9, 144.0 | 29.0, 28.7 | | 1.0004 |
+  | OUTP, OUTN | 715.3, 715.6 | 533.6, 533.4 | 181.7, 182.2 | 150, missed | 0.9996 |
+  | VGP, VGN | 403.6, 404.7 | 359.9, 360.1 | 43.7, 44.6 | 100 | 0.9974 |
+  | TSP, TSN | 163.5, 163.9 | 154.1, 154.3 | 9.4, 9.6 | | 0.9975 |
+  | BSP, BSN | 168.5, 168.4 | 139.5, 139.7 | 29.0, 28.7 | | 1.0004 |
 
-  Every twin is within 0.25 % (target 3 %); the first placement read VGP 587 and VGN 632 fF and
+  Every twin is within 0.3 % (target 3 %); the first placement read VGP 587 and VGN 632 fF and
   OUTP about 990 fF. The outputs miss 150 fF by 32 fF. Cause: 71 fF of the 182 fF is the OTA's
   own Miller capacitor, whose drawn MIM extracts 61.2 fF from its top plate (ZP) to its bottom
   plate (OUTP) and 10.2 fF from the bottom plate to the substrate; the wiring and the other
@@ -333,10 +334,27 @@ made them and whether they come from the schematic, an extracted layout or the m
   would move only the 10 fF and needs a change of the schematic, which the settling margin does
   not call for. The one asymmetry left is the input pair's gate tracks at two heights (35.0
   against 35.4 fF in the OTA alone).
-- **int1_settle on the redrawn integ1** (`make pex`, extracted, 5 Ohm references): 21.57 ns at
-  tt, 25.48 ns at ss_hot, 21.80 ns at ss_cold and 17.45 ns at ff_cold, against 30 ns, with the
-  sampler figure at 0.060-0.085 %. The drawn OTA (ota1_ac on integ1.toml, eight runs): gain
-  65.3-71.0 dB, PM 60.8 deg at worst (ff_cold, fast), CM PM 55.8 deg at worst (ss_cold, fast).
+- **int1_sampler missed on the redrawn integ1** (0.068 % at tt, 0.060 % at ss_hot and ss_cold,
+  0.085 % at ff_cold, extracted, against 0.05 %; the first placement read 0.024-0.035 %). The
+  step errors followed the previous BIT (-0.35 to -0.50 mV a change of BIT, fitted). Scratch
+  copies of the extracted netlist with groups of capacitors deleted located it: all of them
+  deleted 0.0083 %, those on BSP and BSN 0.0073 %, only the four between the bottom plates and
+  the virtual grounds 0.0047 %, the same four set to their mean 0.0046 %; those on the top
+  plates, the outputs, the clocks or refsw's gates changed nothing. Cause: in rows 2 and 4 of
+  the array every Cs1 unit sat beside a Ci1 unit of its own side, so each bottom plate coupled
+  0.91 fF more to its own virtual ground than to the other (4.09 against 3.18 fF). The virtual
+  grounds are held in both phases, and each change of BIT moves a bottom plate by 0.8 V a side,
+  which puts 0.91 fF x 1.6 V / 4 pF, about 0.36 mV, on int1. Fix: rows 2 and 4 as
+  `s N N S s P P S` and `S P P s S N N s`, each Cs1 unit between one unit of each side, with
+  the centroids and unit counts unchanged (the best of the eight balanced patterns, each
+  int1_caps extracted alone): 3.260 against 3.273 fF, and 0.0032-0.0112 % over the corners.
+  A drawn bottom plate's coupling to the virtual grounds must be balanced between the two
+  sides: each fF of imbalance costs about 0.07 % of the largest step.
+- **int1_settle on the redrawn integ1** (`make pex`, extracted, 5 Ohm references, final layout):
+  21.32 ns at tt, 25.45 ns at ss_hot, 21.66 ns at ss_cold and 17.31 ns at ff_cold, against
+  30 ns, with the sampler figure at 0.0032-0.0112 %. The drawn OTA (ota1_ac on integ1.toml,
+  eight runs): gain 65.3-71.0 dB, PM 60.8 deg at worst (ff_cold, fast), CM PM 55.8 deg at worst
+  (ss_cold, fast).
 - **Failures met while redrawing.** The array's side lanes came within 1.26 um of the outer
   units' MIM (capm.11, 1.34 um) and 1.05 um of their bottom plates (capm.2b_a, 1.2 um): every
   lane moved 0.5 um out. Two leads of one net landing 0.4-0.5 um apart on one track left a
