@@ -306,7 +306,7 @@ made them and whether they come from the schematic, an extracted layout or the m
   extracted integ1 settles in 25.9 ns at ss_cold and 28.1 ns at ss_hot (`make pex`), against
   59.1 and 49.0 ns with the earlier bench source of 50 Ohm. The sweep of the source is in the
   datasheet's reference-input section (`make refsweep`).
-- **Redraw: a compact floorplan, P and N mirrored** (layout/integ1.tcl, 597 lines). Every leaf
+- **Redraw: a compact floorplan, P and N mirrored** (layout/integ1.tcl, 599 lines). Every leaf
   is centred on the centre line with the P half (VGP, TSP, BSP, OUTN) on the left and its mirror
   image on the right; top to bottom refsw, int1_sw, int1_caps, ota, cmfb, with supplies, clocks
   and references on lanes down both sides. Tracks are listed by hand in each leaf, and integ1
