@@ -230,13 +230,17 @@ clean-clone CI run of its own (H1-H11). The table below holds its findings.
      - high
      - the datasheet requires each reference pin from at most 5 ohm with 1 nF at the pin; the
        benches model exactly that; make refsweep keeps the 50 ohm figure on record
-     - STATE_H1
+     - int1_settle on both configurations at every corner (extracted integ1 17.3-25.5 ns);
+       make refsweep at ss_hot on the first placement: 28.1, 27.7, 32.6 and 49.0 ns at 5, 10,
+       20 and 50 ohm (datasheet, reference input); met
    * - H2
      - the first drawn integ1 stacks its leaves on full-height columns: about 1 pF of wiring on
        OUTP/OUTN, 0.6 pF on VGP/VGN, P and N unequal, 156,000 um2
      - high
      - a compact floorplan mirrored about one centre line, straight wires, at most 600 lines
-     - STATE_H2
+     - redrawn in 599 lines, 78,025 um2; twins within 0.3 %, virtual grounds 44 fF beyond
+       int1_caps; the outputs 182 fF against 150 fF, 71 fF of it the Miller MIM's own fringe
+       (design notes); DRC zero, LVS matched; met but for the output target
    * - H3
      - no locked row that runs the whole modulator sees a drawn device
      - high
@@ -253,7 +257,7 @@ clean-clone CI run of its own (H1-H11). The table below holds its findings.
      - the pending reason of int1_settle wrote a bench's source as a limit of the IP
      - medium
      - the row measured again after H1; a reason names the IP's own cause or the row leaves
-     - STATE_H5
+     - the row is met on the extracted integ1 and has left signoff/pending
    * - H6
      - with the OTA drawn, the planted Miller fault in its schematic moves nothing
      - medium
@@ -272,7 +276,8 @@ clean-clone CI run of its own (H1-H11). The table below holds its findings.
      - low
      - targets as routing beyond int1_caps extracted alone: 0.15 pF a output, 0.1 pF a virtual
        ground, twins within 3 %
-     - STATE_H8
+     - extracted net table in the design notes, layout of the first integrator; met but
+       for the outputs (H2)
    * - H9
      - the out-of-reach record rested on one tone without its reason and without the finest
        amplitude grid
@@ -284,7 +289,9 @@ clean-clone CI run of its own (H1-H11). The table below holds its findings.
      - int1_sampler held only where the nets between the drawn leaves carry no capacitance
      - medium
      - an int1_sampler row in signoff/integ1.toml
-     - STATE_H10
+     - int1_sampler on signoff/integ1.toml; it first missed on the redrawn block (0.060-0.085 %,
+       bottom plates coupled unequally to the two virtual grounds), met after the array's rows
+       2 and 4 were rearranged (0.0032-0.0112 %)
    * - H11
      - on a loaded machine the ff_cold modulator passed its 45-minute time-out and CI failed
      - high
