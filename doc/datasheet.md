@@ -89,17 +89,21 @@ mode.
 
 A weaker source lengthens the first integrator's settling. The table below gives int1_settle on
 the extracted integ1 at ss_hot, its worst corner with the required source, against the source
-resistance with 1 nF at each pin (`make refsweep`, on the first placement of the drawn integ1 as
-built by layout/integ1.tcl at main 2b0db3f). The specification's limit is 30 ns.
+resistance with 1 nF at each pin (`make refsweep` on the drawn integ1 of this release, the
+compact floorplan). The specification's limit is 30 ns. The first placement of the drawn block,
+which loaded the outputs and virtual grounds with more wiring, read 28.1, 27.7, 32.6 and 49.0 ns
+on the same sweep.
 
 | source resistance | settling to 0.1 % | view |
 |---|---|---|
-| 5 ohm | 28.1 ns | extracted |
-| 10 ohm | 27.7 ns | extracted |
-| 20 ohm | 32.6 ns | extracted |
-| 50 ohm | 49.0 ns | extracted |
+| 5 ohm | 25.5 ns | extracted |
+| 10 ohm | 25.0 ns | extracted |
+| 20 ohm | 24.5 ns | extracted |
+| 50 ohm | 39.3 ns | extracted |
 
-A source of 20 ohm or more misses the limit at this corner.
+Up to 20 ohm the settling holds the limit at this corner, a little faster than at 5 ohm because
+the pin's recovery then partly offsets the integrator's own tail on the worst step; 50 ohm misses
+it. The requirement stays at 5 ohm, which leaves margin at every corner.
 
 ## 5. Electrical characteristics
 
