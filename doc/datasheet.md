@@ -101,9 +101,9 @@ on the same sweep.
 | 20 ohm | 24.5 ns | extracted |
 | 50 ohm | 39.3 ns | extracted |
 
-Up to 20 ohm the settling holds the limit at this corner, a little faster than at 5 ohm because
-the pin's recovery then partly offsets the integrator's own tail on the worst step; 50 ohm misses
-it. The requirement stays at 5 ohm, which leaves margin at every corner.
+Up to 20 ohm the settling holds the limit at this corner (the worst step reads slightly faster
+than at 5 ohm; the cause of that was not examined), and 50 ohm misses it. The requirement stays
+at 5 ohm, the source that every corner of the sign-off run was judged with.
 
 ## 5. Electrical characteristics
 
