@@ -304,8 +304,19 @@ made them and whether they come from the schematic, an extracted layout or the m
 - **The reference input, not the OTA, set the first placement's tail.** With each reference pin
   from 5 Ohm and 1 nF (the reference input that the datasheet requires) the first placement's
   extracted integ1 settles in 25.9 ns at ss_cold and 28.1 ns at ss_hot (`make pex`), against
-  59.1 and 49.0 ns with the earlier bench source of 50 Ohm. The sweep of the source is in the
-  datasheet's reference-input section (`make refsweep`).
+  59.1 and 49.0 ns with the earlier bench source of 50 Ohm. `make refsweep` (int1_settle on the
+  extracted integ1 at ss_hot, 1 nF at each pin) gives the table below on both placements.
+
+  | source | first placement | redrawn integ1 |
+  | --- | --- | --- |
+  | 5 Ohm | 28.10 ns | 25.45 ns |
+  | 10 Ohm | 27.70 ns | 25.03 ns |
+  | 20 Ohm | 32.57 ns | 24.46 ns |
+  | 50 Ohm | 49.01 ns | 39.34 ns |
+
+  The 50 Ohm figure of the first placement equals the one that stood in the pending list, so
+  the sweep reproduces the earlier record. Every run prints the resistance that the simulator
+  used (ref_p_ohm, ref_n_ohm), and the table fails unless each matches the one asked for.
 - **Redraw: a compact floorplan, P and N mirrored** (layout/integ1.tcl, 599 lines). Every leaf
   is centred on the centre line with the P half (VGP, TSP, BSP, OUTN) on the left and its mirror
   image on the right; top to bottom refsw, int1_sw, int1_caps, ota, cmfb, with supplies, clocks
