@@ -10,6 +10,7 @@
 #   make decim                                                  decimator bench and reset test
 #   make flow                                                   decimator through the stock flow
 #   make layout | drc | lvs | pex CORNER=...                    the drawn first integrator
+#   make leaves                                                 its leaves extracted, fingers merged
 #   make crossings                                              block benches at the crossings
 #   make dcsweep CORNER=...                                     modulator at seven DC levels
 #   make test                                                   the measurement tests (pytest)
@@ -34,7 +35,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LP_fast := 0
 LP_low := 1
 
-.PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout drc lvs pex \
+.PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout leaves drc lvs pex \
 	crossings dcsweep sweep
 
 help:
@@ -93,7 +94,7 @@ dcsweep: check-corner
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout leaves
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/" >&2; exit 2; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
 
@@ -145,6 +146,16 @@ build/layout/integ1.mag: layout/integ1.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -f build/layout/integ1.gds || { echo "error: no build/layout/integ1.gds (build/layout.log)" >&2; exit 1; }
+
+# the drawn leaves, extracted flat with parallel fingers merged: sdm.toml's `extracted =`
+LEAVES := ota cmfb int1_sw int1_caps refsw
+
+leaves: build/leaves/ota.spice
+
+build/leaves/ota.spice: build/layout/integ1.mag layout/leaves_ext.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/leaves_ext.tcl > build/leaves.log 2>&1 || { tail -20 build/leaves.log; exit 1; }
+	@for c in $(LEAVES); do test -s build/leaves/$$c.spice || \
+	  { grep -h "Error" build/leaves.log >&2; echo "error: no build/leaves/$$c.spice (build/leaves.log)" >&2; exit 1; }; done
 
 # KLayout's kit deck (one thread) and Magic's full rules, as signoff's drc check runs them
 drc: layout
