@@ -14,6 +14,43 @@ addpath ../layout
 drc off
 locking disable
 
+# ngspice needs a DC path from metal that only capacitors reach, and from a substrate with no
+# tap (Magic's VSUBS): 1e15 Ohm and 1 mOhm to ground, as signoff's own extraction
+proc dc_paths {text} {
+    regsub -all {\n\+} $text " " flat
+    set ports {}
+    set wired {0}
+    set capped {}
+    foreach line [split $flat "\n"] {
+        set t [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $t 0]] {
+            .subckt { set ports [lrange $t 2 end] }
+            x* {
+                set i [lsearch -glob $t sky130_*]
+                if {$i < 0} { error "no kit device in: $line" }
+                lappend wired {*}[lrange $t 1 [expr {$i - 1}]]
+            }
+            r* { lappend wired {*}[lrange $t 1 2] }
+            c* { lappend capped {*}[lrange $t 1 2] }
+        }
+    }
+    set ties {}
+    set n 0
+    foreach node [lsort -unique $capped] {
+        if {$node ni $wired && $node ni $ports && $node ne "VSUBS"} {
+            lappend ties "Rfloat$n $node 0 1e15"
+            incr n
+        }
+    }
+    if {"VSUBS" in [concat $capped $wired] && "VSUBS" ni $ports} {
+        lappend ties "Rsubstrate VSUBS 0 1m"
+    }
+    if {![llength $ties]} { return $text }
+    set ties [join $ties "\n"]
+    if {![regsub -line {^\.ends} $text "$ties\n.ends" text]} { error "no .ends" }
+    return $text
+}
+
 # a Tcl error must end Magic: make finds the missing netlist
 if {[catch {
     foreach cell $leaves {
@@ -44,6 +81,7 @@ if {[catch {
         if {![regsub -line "^\\.subckt ${cell}_flat " $text ".subckt $cell " text]} {
             error "no subcircuit ${cell}_flat in ${cell}_flat.spice"
         }
+        set text [dc_paths $text]
         set fh [open $cell.spice w]
         puts -nonewline $fh $text
         close $fh
