@@ -35,8 +35,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LP_fast := 0
 LP_low := 1
 
-.PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout leaves drc lvs pex \
-	crossings dcsweep sweep
+.PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout leaves drc lvs \
+	pex crossings dcsweep sweep
 
 help:
 	@sed -n '3,19p' Makefile | sed 's/^# \{0,1\}//'
