@@ -296,10 +296,44 @@ made them and whether they come from the schematic, an extracted layout or the m
   part that follows BIT does not come from the paths' resistance). 30 ns on the drawn
   block thus needs less reference charge than int1's Cs1 and int2's DAC draw between them, or a
   stiffer reference than the bench's: the row stays pending with the first placement's figures.
-- **Leaves extracted alone in the modulator runs.** With the five drawn leaves extracted in the
-  sign-off configuration of the whole modulator, a 700-cycle tt run took 902 s of CPU against
-  about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there too. The leaves are
-  judged as drawn in the configuration of the drawn integrator only.
+- **Leaves extracted alone in the modulator runs, first placement.** With the five drawn leaves
+  extracted in the sign-off configuration of the whole modulator, a 700-cycle tt run took 902 s
+  of CPU against about 450 s on the schematic, and int1_settle at ss_cold read 198.8 ns there
+  too (the input-edge artefact above). The leaves were then judged as drawn in the
+  configuration of the drawn integrator only.
+- **Drawn leaves in every modulator run: one device a finger doubles the CPU time.** Magic
+  extracts one device a finger, so the drawn OTA alone holds 131-139 MOS against 21 instances in
+  its schematic. A 122-cycle fast-mode run at ff_cold (scratch copy of the modulator deck, three
+  runs side by side, redrawn leaves) took 235.9 s on the schematics, 508.3 s with signoff's own
+  extraction of the leaves (2.15x) and 268.3 s with the project's merged extraction (1.14x); at
+  tt 99.8 and 112.9 s (1.13x). Fix: `make leaves` (layout/leaves_ext.tcl) extracts each leaf
+  flat with Magic, capacitance only, with parallel fingers merged, and signoff/sdm.toml gives
+  these netlists as each leaf's `extracted`; signoff matches them to the schematics, and their
+  capacitance is within 0.2 % of its own extraction. Merged and per-finger netlists give the same
+  122 bits at ff_cold, int2's output within 1.1 mV at every decision and the same power. What is
+  left of the growth is the leaves' 1035 parasitic capacitors and 66 more MIM units, about 7-10 %
+  an iteration (with every parasitic capacitor deleted the 62-cycle run took 131.8 s against
+  128.5 s on the schematic).
+- **Fewer time points a cycle saves nothing at ff_cold** (62-cycle runs, merged leaves, side by
+  side). Forced points every 0.4 ns in place of 0.2 ns took 17 % fewer points but only 3 % fewer
+  Newton iterations and no less CPU; a maximum step of T/18 took no fewer points; Gear
+  integration diverged (int2's output 397 mV off); itl4 at 6 or 20 changed nothing; vntol 10 uV
+  with abstol 10 pA (schematic) 133.0 s against 131.5 s. The run takes about 7 Newton iterations
+  a time point at ff_cold against 3.7 at tt, so its cost follows the iterations. Device bypass
+  (`.options bypass=1`, off by default in ngspice) took the full ff_cold run from 1434 to 1237 s
+  of ngspice time with no wrong decision and the same power, but err_pct moved from 0.022 % to
+  0.040 % FS; it is not used, so that every whole-loop answer keeps ngspice's full Newton
+  evaluation, and stays on record.
+- **The merged int1_caps had a floating substrate.** The model bench's capacitor deck stopped
+  ("timestep too small") on the first merged netlists: the redrawn int1_caps has no substrate
+  tap, and Magic's substrate node (VSUBS) reached only capacitors. Fix: the extraction ties such a
+  substrate to ground through 1 mOhm and metal that only capacitors reach through 1e15 Ohm, as
+  signoff's own extraction does.
+- **The planted Miller fault moved nothing once the OTA was drawn.** A patch to cells/ota.spice
+  changes only LVS when the OTA is simulated from its layout. The circuit fault now sits in the
+  quantizer, an undrawn leaf with the shortest bench: its input pair's gates swapped, so that BIT
+  turns sign (tests/faults/quantizer_pair_swapped.patch); the row q_sign reads 0 at every corner
+  against 1 as built, and its four reruns take about 1.7 CPU-minutes against 16 OTA reruns.
 
 - **The reference input, not the OTA, set the first placement's tail.** With each reference pin
   from 5 Ohm and 1 nF (the reference input that the datasheet requires) the first placement's
