@@ -297,3 +297,54 @@ clean-clone CI run of its own (H1-H11). The table below holds its findings.
      - high
      - every bench's minutes at least 4x its slowest run's CPU minutes; the longest run shrinks
      - STATE_H11
+
+6. Review of the redrawn core
+=============================
+
+The redrawn integ1, the drawn leaves in the modulator configuration and the reference input
+were read again before landing, against the extracted netlists and the runs of this change. The
+table below holds what that reading found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - J1
+     - on the redrawn array every Cs1 unit sat beside a Ci1 unit of its own side: 0.91 fF more
+       from each bottom plate to its own virtual ground, int1_sampler 0.060-0.085 % extracted
+     - high
+     - rows 2 and 4 of the array rearranged so that each Cs1 unit sits between one unit of each
+       side (3.260 against 3.273 fF)
+     - int1_sampler on both configurations at every corner (0.0032-0.0112 % on integ1.toml); met
+   * - J2
+     - the merged extraction left the untapped substrate of int1_caps floating: the model
+       bench's capacitor deck stopped (timestep too small)
+     - medium
+     - the extraction ties an untapped substrate and capacitor-only metal to ground as
+       signoff's own extraction does
+     - model bench at every corner in CI; met
+   * - J3
+     - the OTA's outputs carry 182 fF beyond int1_caps against the 150 fF target, 71 fF of it
+       the drawn Miller MIM's own fringe
+     - low
+     - none in the floorplan; turning the MIM over needs a schematic change that the settling
+       margin does not call for
+     - extracted net table in the design notes; int1_settle 17.3-25.5 ns; open as a target
+   * - J4
+     - the architecture estimates the mean reference current at about 10 uA; the bench
+       measures 6.1 uA from VREFP and -5.9 uA into VREFN at tt in fast mode
+     - low
+     - the datasheet gives the measured figures per mode; the requirement (5 ohm) is unchanged
+     - modulator bench prints iref_p_ua and iref_n_ua in every run
+   * - J5
+     - device bypass would shrink the ff_cold modulator by 14 % but moves err_pct from 0.022
+       to 0.040 % FS
+     - low
+     - not used; the merged extraction is the way down that is taken, and the growth it leaves
+       is recorded
+     - README CPU table
