@@ -10,7 +10,7 @@
 XT1P TSP  P1   VCMI VSSA sky130_fd_pr__nfet_01v8_lvt W=8  L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XT1N TSN  P1   VCMI VSSA sky130_fd_pr__nfet_01v8_lvt W=8  L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * top plates to the OTA inputs (p2): 0.68 kOhm at 0.6 V, ss_cold; with refsw (0.57 kOhm) and the
-* pin's 50 Ohm, 1.3 ns on Cs1. W=3 because its channel charge at P2's fall splits unequally
+* reference source's 5 Ohm, 1.25 ns on Cs1. W=3 because its channel charge at P2's fall splits unequally
 * between plates held by refsw's PMOS and NMOS paths, an error that follows BIT: int1_sampler
 * read 0.134 % at ff_cold with W=8, 0.028 % with W=3.
 XT2P TSP  P2   VGP  VSSA sky130_fd_pr__nfet_01v8_lvt W=3  L=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
