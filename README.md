@@ -37,105 +37,119 @@ are separate so that the tail currents can be measured. LP changes only while PD
 ## 1. Results
 
 Every figure below comes from one whole CI run (`bash .ci/run` on a clean clone, empty HOME,
-2026-12-24): `signoff run signoff/sdm.toml` on the transistor schematics with estimated wire loads
-("schematic"), and `signoff run signoff/integ1.toml` on the drawn first integrator, extracted
-capacitance only ("extracted"); "model" is the real-number model with the parameters that the
-block benches derive at the same corner in the same run. Each figure is the worst over the corners
-(tt; ss_hot 1.62 V 125 C; ss_cold 1.62 V -40 C; ff_cold 1.98 V -40 C) and modes that the row
-names, with the corner and mode where it falls.
+2026-12-24, 29 min 17 s on 8 cores). Three views are named. "Extracted leaves" is `signoff run
+signoff/sdm.toml`: the five leaves drawn in integ1 (ota, cmfb, int1_sw, int1_caps, refsw) run
+from their own extraction (`make leaves`: Magic, capacitance only, each leaf alone with its
+parallel fingers merged), the other leaves from their schematics with estimated wire loads;
+signoff's own tables call these runs "schematic" because undrawn leaves take part in them.
+"Extracted" is `signoff run signoff/integ1.toml`: the drawn first integrator as one flat
+extraction with the wiring between its leaves. "Model" is the real-number model with the
+parameters that the block benches derive at the same corner in the same run, with the drawn
+leaves extracted. Each figure is the worst over the corners (tt; ss_hot 1.62 V 125 C; ss_cold
+1.62 V -40 C; ff_cold 1.98 V -40 C) and modes that the row names, with the corner and mode where
+it falls. Every bench drives the reference pins from 5 ohm with 1 nF at each pin, the reference
+input that the datasheet requires.
 
 The table below holds the specification's rows.
 
 | row | figure | limit | worst value (corner, mode) | view |
 |---|---|---|---|---|
-| ota1_gain | first-integrator OTA DC gain | >= 60 dB | 65.3 dB (ss_hot, low); 65.3 dB extracted (ss_hot, low) | schematic; extracted in integ1 |
-| ota1_pm | its differential phase margin | >= 55 deg | 63.0 deg (ff_cold, fast); 57.5 deg extracted (ff_cold, fast) | schematic; extracted in integ1 |
-| ota1_cm_pm | its common-mode loop margin | >= 45 deg | 62.3 deg (ss_cold, fast); 57.9 deg extracted (ss_cold, fast) | schematic; extracted in integ1 |
-| ota2_pm | second-integrator OTA phase margin | >= 55 deg | 81.2 deg (ff_cold, fast) | schematic |
-| ota2_cm_pm | its common-mode loop margin | >= 45 deg | 66.6 deg (ss_cold, fast) | schematic |
-| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 27.9 ns (ss_cold); extracted 36.0-59.1 ns, unmet | schematic; extracted in integ1 |
-| wake_fast | PD release to every tail within 2 % | <= 1 us | 0.48 us (ss_hot) | schematic |
-| wake_low | the same, low-power mode | <= 4 us | 1.40 us (ss_cold) | schematic |
-| main_tt | bit-density error at +-FS/2 | <= 1 % FS | 0.0044 % FS (tt) | schematic |
-| main_corners | the same at every corner | <= 1 % FS | 0.031 % FS (ss_cold) | schematic |
-| power_fast | whole-modulator power, fast | <= 4.6 mW | 1.93 mW (tt) | schematic |
-| power_low | whole-modulator power, low power | <= 0.6 mW | 0.278 mW (tt) | schematic |
-| pd_current | analog power-down current | <= 1 uA | 0.128 uA (tt) | schematic |
-| pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 19.7 uA (ff_cold, 125 C), unmet, gates nothing | schematic |
-| offset_mismatch (reported) | offset under mismatch, 10 samples | +-8 mV | 3 sigma -4.7 to +4.0 mV (tt) | schematic |
-| sndr_fast | peak SNDR over 80 kHz | >= 78 dB | 75.9 dB (ss_cold), unmet (76.1 dB at tt) | model |
-| sndr_low | peak SNDR over 10 kHz | >= 78 dB | 75.9 dB (ss_hot), unmet (76.4 dB at tt) | model |
-| model_agree | model against transistors, DC at +-FS/2 | <= 0.5 % FS | 0.053 % FS (ss_cold) | model and schematic |
+| ota1_gain | first-integrator OTA DC gain | >= 60 dB | 65.3 dB (ss_hot, low) in both views | extracted; extracted leaves |
+| ota1_pm | its differential phase margin | >= 55 deg | 60.8 deg (ff_cold, fast) in both views | extracted; extracted leaves |
+| ota1_cm_pm | its common-mode loop margin | >= 45 deg | 55.8 deg (ss_cold, fast); 55.9 deg extracted leaves | extracted; extracted leaves |
+| ota2_pm | second-integrator OTA phase margin | >= 55 deg | 79.2 deg (ff_cold, fast) | extracted leaves |
+| ota2_cm_pm | its common-mode loop margin | >= 45 deg | 61.5 deg (ss_cold, fast) | extracted leaves |
+| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 25.5 ns (ss_hot) in both views | extracted; extracted leaves |
+| wake_fast | PD release to every tail within 2 % | <= 1 us | 0.48 us (ss_hot) | extracted leaves |
+| wake_low | the same, low-power mode | <= 4 us | 1.40 us (tt) | extracted leaves |
+| main_tt | bit-density error at +-FS/2 | <= 1 % FS | 0.013 % FS (tt) | extracted leaves |
+| main_corners | the same at every corner | <= 1 % FS | 0.022 % FS (ss_hot) | extracted leaves |
+| power_fast | whole-modulator power, fast | <= 4.6 mW | 1.95 mW (tt) | extracted leaves |
+| power_low | whole-modulator power, low power | <= 0.6 mW | 0.281 mW (tt) | extracted leaves |
+| pd_current | analog power-down current | <= 1 uA | 0.130 uA (tt) | extracted leaves |
+| pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 19.7 uA (ff_cold, 125 C), unmet, gates nothing | extracted leaves |
+| offset_mismatch (reported) | offset under mismatch, 10 samples | +-8 mV | 3 sigma -10.1 to +10.6 mV (tt), reported only | extracted leaves |
+| sndr_fast | peak SNDR over 80 kHz | >= 78 dB | 75.9 dB (tt), unmet | model |
+| sndr_low | peak SNDR over 10 kHz | >= 78 dB | 75.7 dB (tt), unmet | model |
+| model_agree | model against transistors, DC at +-FS/2 | <= 0.5 % FS | 0.018 % FS (ss_hot) | model and extracted leaves |
 | decim_bench, decim_reset | decimator against a convolution; unknown bits after reset | 0, 0 | 0 failures in 290 outputs; 0 | logic |
 | decim_setup/hold_slow/fast | routed, slow and fast, 5 % derate | >= 0 ns | setup 48.7 ns, hold 0.23 ns (fast) | flow |
 | decim_route | routing and antenna violations | 0 | 0 | flow |
 
-The SNDR rows miss 78 dB at every corner after three recorded attempts (the design notes): the
-specified loop sits on its ceiling and the noise at int1 (an estimate from .noise with flicker and
-from kT/C) costs about 2 dB. int1_settle on the extracted integ1 misses 30 ns at every corner after
-four placement attempts, so the drawn first integrator is not signed off; its OTA rows are met in
-all eight corner and mode runs. Its tail is the reference pins recovering (1 nF behind 50 ohm, 50
-ns): with ideal references the same extracted netlist settles in 25.2-28.1 ns (scratch runs, the
-design notes). Both stand in signoff/pending.
+`signoff run signoff/integ1.toml` ends SIGNOFF PASS: DRC (KLayout and Magic) has zero errors,
+LVS matches integ1 and its five leaves, int1_settle, int1_sampler and the OTA rows are met at
+every corner, and the planted layout fault is caught. `signoff run signoff/sdm.toml` ends SIGNOFF
+OPEN with the two SNDR rows on the pending list. They miss 78 dB at every corner after three
+recorded attempts (the design notes): the specified loop sits on its ceiling, and the noise at
+int1 (an estimate from .noise with flicker and from kT/C) costs about 2 dB. The lock records the
+attempts as out_of_reach text, which signoff reads as file names, so the two rows print as
+errors rather than as unmet; the pending rows say so, and the model bench prints the figures
+above in every run. The offset's 3 sigma comes from nine samples within 4.4 mV and one at
+7.5 mV; the row binds nothing.
 
-The project's own rows (signoff/sdm.toml) from the same run are summarised below.
+The project's own rows (signoff/sdm.toml, extracted leaves, and signoff/integ1.toml where
+named) from the same run are summarised below.
 
 | rows | worst value (corner, mode) | limit |
 |---|---|---|
-| ota1_op, ota2_op | 6.7 mV (ss_hot, low) | <= 50 mV |
-| ota1_ugf | 59.6 MHz (ss_hot) | >= 50 MHz |
-| ota1_idd | 482 uA (tt) | <= 500 uA |
+| ota1_op, ota2_op | 14.7 mV (ss_cold, fast) | <= 50 mV |
+| ota1_ugf | 55.7 MHz (ss_hot) | >= 50 MHz |
+| ota1_idd | 481 uA (tt) | <= 500 uA |
 | wrong_decisions | 0 in every run | 0 |
-| int1_sampler | 0.028 % (ff_cold) | <= 0.05 % |
+| int1_sampler | 0.0060 % (ff_cold); extracted integ1 0.011 % (ff_cold) | <= 0.05 % |
 | model_a2 | 0.500 at every corner | 0.485-0.515 |
-| tail1/2_fast, tail1/2_low | 152.0 uA and 19.35 uA (ss_cold) | 143.1-175 uA, 17.99-21.99 uA |
-| sw_ron1, sw_ron2 | 1.56 kOhm (ss_cold); 0.50 kOhm at ff, 1.62 V, 125 C | <= 2 kOhm |
+| tail1/2_fast, tail1/2_low | 151.8 uA and 19.35 uA (ss_cold) | 143.1-175 uA, 17.99-21.99 uA |
+| sw_ron1, sw_ron2 | 1.58 kOhm (ss_cold); 0.50 kOhm at ff, 1.62 V, 125 C | <= 2 kOhm |
 | pg_nonoverlap | 1.71 ns (ff_cold) to 2.65 ns (ss_hot) | 1.5-3 ns |
 | pg_early, pg_skew, pg_edge | 0.66 ns, 0.092 ns, 0.40 ns | >= 0.5, <= 0.3, <= 0.5 ns |
 | pg_rst_clocks (also from a release in CLK high) | 16 fast, 8 low at every corner | 16, 8 |
 | pg_pd_idd, pg_idd_fast | 0.013 uA, 83 uA (tt) | <= 0.1 uA, <= 100 uA |
-| q_tdec, q_static | 1.87 ns (ss_cold), 1.0 nA (ss_hot) | <= 3 ns, <= 100 nA |
-| ota1_gain_aim, ota1_pm_aim (stretch) | 65.3 dB (ss_hot, low), 63.0 deg | >= 66 dB, >= 60 deg |
+| q_tdec, q_sign, q_static | 1.87 ns (ss_cold), 1 at every corner, 1.0 nA (ss_hot) | <= 3 ns, 1, <= 100 nA |
+| ota1_gain_aim, ota1_pm_aim (stretch) | 65.3 dB (ss_hot, low), 60.8 deg | >= 66 dB, >= 60 deg |
 
-The drawn integ1 passes DRC (KLayout and Magic, zero errors) and LVS (six cells match), and its
-planted layout fault (tests/faults/sense_res_contact.patch) is caught by LVS. The other planted
-faults are caught too: Miller capacitors at a tenth (ota1_pm), int2's Cs2a of three units
-(model_a2) and a decimator integrator one bit short (decim_bench). Its picture is
-doc/integ1_layout.png.
+The redrawn integ1 (layout/integ1.tcl, 599 lines, P and N halves mirrored about one centre line)
+takes 78,025 um2, half of the first placement. Its wiring beyond int1_caps is 44 fF on each
+virtual ground and 182 fF on each output, every P net within 0.3 % of its N twin; the outputs miss
+their 150 fF target because 71 fF of it is the drawn Miller capacitor's own fringe (the design
+notes). The planted faults are all caught: the sense resistors' contacts left out of the layout
+script (LVS), the quantizer's input pair swapped (q_sign), int2's Cs2a of three units (model_a2)
+and a decimator integrator one bit short (decim_bench). The picture is doc/integ1_layout.png.
 
 ## 2. CPU time
 
-The whole CI run of section 1 (a clean clone, empty HOME) took 28 min 28 s on 8 cores; a later
-whole run on the commit that added these documents gave every figure of section 1 the same, in
-25 min 53 s and 112.4 core-minutes on a quieter machine. The table below gives the CPU minutes of each bench in that run, summed over its corners,
-modes, samples and fault reruns (ngspice's analysis time for a deck, the command's own CPU time for
-a command bench, summed by meas/cpu_table.py).
+The whole CI run of section 1 took 29 min 17 s on 8 cores and 131.4 core-minutes. The table
+below gives the CPU minutes of each bench in that run, summed over its corners, modes, samples
+and fault reruns (ngspice's analysis time for a deck, the command's own CPU time for a command
+bench, summed by meas/cpu_table.py).
 
 | bench | runs | CPU minutes | slowest run (min) |
 |---|---|---|---|
-| modulator (sdm, with the model beside it in fast mode) | 8 | 56.9 | 20.4 (ff_cold, fast) |
-| offset (sdm) | 10 | 24.7 | 2.6 |
-| int1_settle (integ1, extracted) | 4 | 9.2 | 2.3 |
-| model (sdm, with the fault's reruns) | 8 | 7.8 | 1.1 |
-| wake (sdm) | 8 | 7.8 | 1.7 |
-| phase_gen_tb (sdm) | 8 | 7.3 | 1.5 |
-| int1_settle (sdm) | 4 | 6.4 | 1.7 |
-| decim_flow (sdm) | 1 | 4.0 | 4.0 |
-| pd (sdm) | 5 | 3.4 | 0.8 |
-| ota1_ac (integ1, extracted) | 8 | 1.6 | 0.2 |
-| quantizer_tb (sdm) | 4 | 1.5 | 0.4 |
-| ota1_ac (sdm, with the fault's reruns) | 16 | 1.1 | 0.1 |
-| ota2_ac (sdm) | 8 | 0.6 | 0.1 |
+| modulator (sdm, with the model beside it in fast mode) | 8 | 59.4 | 22.1 (ff_cold, fast) |
+| offset (sdm) | 10 | 22.2 | 2.4 |
+| int1_settle (integ1, extracted) | 4 | 8.3 | 2.2 |
+| model (sdm, with the fault's reruns) | 8 | 7.9 | 1.0 |
+| phase_gen_tb (sdm) | 8 | 7.7 | 1.6 |
+| wake (sdm) | 8 | 6.4 | 1.4 |
+| int1_settle (sdm) | 4 | 5.3 | 1.4 |
+| decim_flow (sdm) | 1 | 3.9 | 3.9 |
+| pd (sdm) | 5 | 3.3 | 0.7 |
+| quantizer_tb (sdm, with the fault's reruns) | 8 | 3.0 | 0.4 |
+| ota1_ac (integ1, extracted) | 8 | 1.7 | 0.2 |
+| ota1_ac (sdm) | 8 | 0.9 | 0.1 |
+| ota2_ac (sdm) | 8 | 0.8 | 0.1 |
 | decim_bench (sdm, with the fault's rerun) | 2 | 0.3 | 0.2 |
 | switch_ron (sdm) | 5 | 0.1 | 0.1 |
 | decim_reset (sdm) | 1 | 0.0 | 0.0 |
-| all | 100 | 132.8 | |
+| all | 96 | 131.4 | |
 
-That is within the 170 core-minutes budgeted with the model and decimator, and no bench run
-reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The slowest run, the ff_cold
-modulator, is the closest to its bound (20.4 of 25 minutes); about one minute of it is the model's
-block benches. The time step follows ngspice's default control: the whole-loop benches force
-time points at the quantizer's decision instead of tightening trtol (the design notes).
+That is within the 200 core-minutes budgeted with the drawn leaves in every modulator run, and no
+bench run reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The slowest run, the
+ff_cold modulator, grew from 20.4 to 22.1 CPU-minutes with the drawn leaves. Their merged
+extraction keeps the schematic's device count (one device a finger cost 2.15x), and what is left
+is the leaves' parasitic capacitance, about 7-10 % a Newton iteration. Fewer time points a cycle
+saved nothing there, and device bypass, which saves 14 %, is not used (the design notes). Each
+bench's `minutes` is a hang guard of at least four times its slowest run: 100 for the modulator,
+40 for the offset bench, 20 for the flow and signoff's default of 30 for the rest.
 
 ## 3. Set-up and use
 
@@ -146,8 +160,8 @@ FLOW_HOME, the sky130A kit under PDK_ROOT, and `signoff`):
     make tran MODE=fast CORNER=tt      # the main job: the whole modulator on transistors
     bash .ci/run                       # installs what it uses, then passes the tests: make check
 
-`make check` is the test command: the measurement tests (pytest), `make layout`, then
-`signoff run` on every configuration in signoff/. Other targets are listed in the table below.
+`make check` is the test command: the measurement tests (pytest), `make layout`, `make leaves`,
+then `signoff run` on every configuration in signoff/. Other targets are listed in the table below.
 
 | target | what it runs |
 |---|---|
@@ -157,8 +171,11 @@ FLOW_HOME, the sky130A kit under PDK_ROOT, and `signoff`):
 | make pd CORNER=... | power-down current after the loop has run |
 | make layout, make drc, make lvs | the drawn first integrator, its DRC and LVS |
 | make pex CORNER=... | int1_settle on the extracted integ1 |
+| make leaves | the drawn leaves extracted with parallel fingers merged (build/leaves/) |
+| make refsweep [CORNER=ss_hot] | int1_settle on the extracted integ1 against the reference source, 5-50 ohm (outside CI) |
 | make sndr MODE=... CORNER=... | the model at that corner: spectrum and SNDR against amplitude (PNG) |
 | make sweep CORNER=... | the model's peak SNDR at each of the 14 test tones (table, PNG) |
+| make finegrid CORNER=... | the model's peak SNDR at the fixed tone on a 0.1 dB grid, ideal and corner parameters, three seeds |
 | make decim | the decimator's bench (Verilator, the model's bitstream) and reset test (Icarus) |
 | make flow | the decimator through the stock flow, slack at slow and fast, violations |
 | make crossings | each block's shortest bench at the crossings (outside CI) |
@@ -178,13 +195,15 @@ file that signoff compares with the lock itself), plants the faults of tests/fau
 with one line. `signoff run signoff/integ1.toml` does the same for the drawn first integrator,
 with DRC, LVS and extraction. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, the list of what is not met or not built yet, each row
-with its reason. Both configurations end SIGNOFF OPEN today (the last CI run).
+with its reason. In the last CI run signoff/integ1.toml ends SIGNOFF PASS and signoff/sdm.toml
+ends SIGNOFF OPEN (the two SNDR rows).
 
 ## 5. Layout of the project
 
     cells/     one block a file, hand-written SPICE (leaf blocks, and the parents integ1, integ2, sdm)
     benches/   plain ngspice decks run by signoff; crossings.toml for the runs outside CI
-    layout/    integ1.tcl (Magic script over the kit's generators), plot.py (the layout picture)
+    layout/    integ1.tcl (Magic script over the kit's generators), leaves_ext.tcl (the leaves'
+               merged extraction), plot.py (the layout picture)
     benches/   also model_bench.py and modulator_bench.py, the command benches of the model
     model/     sdm_model.sv (real-number behavioural model), ideal.params
     rtl/       decim_sinc3.sv (sinc3 decimator by 88)
