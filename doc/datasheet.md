@@ -76,16 +76,15 @@ from a source of at most 5 ohm with 1 nF to VSSA at the pin, so that |Z| <= 5 oh
 (5 ohm, 1 nF at each pin).
 
 The table below gives the mean current drawn from each reference, positive out of the source.
-It was measured at tt with DC inputs at +-FS/2 and the source above, over the same clock cycles
-as the power figure (schematic, modulator bench, `signoff sim signoff/sdm.toml modulator --corner
-tt --at lp=0` and `--at lp=1`). The mean current of VREFN is negative, so its source must sink
-current. The mean current scales with the clock rate, and its drop across 5 ohm is 30 uV in fast
-mode.
+It was measured in the whole CI run of section 5 with DC inputs at +-FS/2, over the same clock
+cycles as the power figure (modulator bench, extracted leaves), at tt and as the largest over
+the four corners. The mean current of VREFN is negative, so its source must sink current. The
+mean current scales with the clock rate, and its drop across 5 ohm is under 40 uV.
 
-| mode | VREFP | VREFN | unit | view |
-|---|---|---|---|---|
-| fast (LP = 0) | 6.10 | -5.94 | uA | schematic |
-| low power (LP = 1) | 0.77 | -0.74 | uA | schematic |
+| mode | VREFP, tt | VREFN, tt | largest magnitude (corner) | unit | view |
+|---|---|---|---|---|---|
+| fast (LP = 0) | 7.04 | -6.82 | 7.74, -7.71 (ss_cold, ss_hot) | uA | extracted leaves |
+| low power (LP = 1) | 0.85 | -0.84 | 0.98, -0.99 (ss_hot) | uA | extracted leaves |
 
 A weaker source lengthens the first integrator's settling. The table below gives int1_settle on
 the extracted integ1 at ss_hot, its worst corner with the required source, against the source
@@ -107,51 +106,48 @@ at 5 ohm, the source that every corner of the sign-off run was judged with.
 
 ## 5. Electrical characteristics
 
-The figures below come from one whole CI run on a clean clone (2026-12-24), made with each
-reference through 50 ohm with 1 nF at the pin. Each names its view: "schematic" is the transistor
-netlist with estimated wire loads (`signoff run signoff/sdm.toml`),
-"extracted" is the drawn first integrator with its extracted capacitance (`signoff run
-signoff/integ1.toml`), "model" is the real-number model with the parameters that the block benches
-derive at that corner in the same run. Minimum and maximum are over the four corners and the modes
-that the row names; limits are the specification's.
+The figures below come from one whole CI run on a clean clone (2026-12-24), made with the
+reference input of section 4. Each names its view. "Extracted" is the drawn first integrator as
+one flat extraction with its wiring (`signoff run signoff/integ1.toml`). "Extracted leaves" is
+the whole modulator with the five leaves drawn in integ1 run from their own extraction, each
+leaf alone, and the other leaves from their schematics with estimated wire loads (`signoff run
+signoff/sdm.toml`). "Model" is the real-number model with the parameters that the block benches
+derive at that corner in the same run. Minimum and maximum are over the four corners and the
+modes that the row names; limits are the specification's.
 
 | parameter | limit | min | typ (tt) | max | unit | view |
 |---|---|---|---|---|---|---|
-| OTA1 DC gain | >= 60 | 65.3 | 69.7 | 71.0 | dB | schematic |
-| OTA1 phase margin | >= 55 | 63.0 | 67.7 | 85.2 | deg | schematic |
-| OTA1 common-mode margin | >= 45 | 62.3 | 84.0 | 92.3 | deg | schematic |
-| OTA1 phase margin, drawn | >= 55 | 57.5 | 62.4 | 77.7 | deg | extracted |
-| OTA1 common-mode margin, drawn | >= 45 | 57.9 | 83.6 | 88.9 | deg | extracted |
-| int1 settling to 0.1 % | <= 30 | 14.1 | 15.1 | 27.9 | ns | schematic |
-| int1 settling to 0.1 %, drawn | <= 30 | 36.0 | 41.8 | 59.1 | ns | extracted, unmet |
-| wake, fast mode | <= 1 | | 0.41 | 0.48 | us | schematic |
-| wake, low-power mode | <= 4 | | 0.84 | 1.40 | us | schematic |
-| DC error at +-FS/2, fast | <= 1 | | 0.0044 | 0.031 | % FS | schematic |
-| power, fast mode | <= 4.6 | | 1.93 | | mW | schematic |
-| power, low-power mode | <= 0.6 | | 0.278 | | mW | schematic |
-| analog power-down current | <= 1 | | 0.128 | | uA | schematic |
-| peak SNDR, fast mode | >= 78 | 75.9 | 76.1 | 76.3 | dB | model, unmet |
-| peak SNDR, low-power mode | >= 78 | 75.9 | 76.4 | 76.9 | dB | model, unmet |
-| model against transistors, DC at +-FS/2 | <= 0.5 | 0.018 | 0.026 | 0.053 | % FS | model and schematic |
-| offset under mismatch, 3 sigma (10 samples) | | -4.7 | | +4.0 | mV | schematic |
+| OTA1 DC gain | >= 60 | 65.3 | 69.7 | 71.0 | dB | extracted |
+| OTA1 phase margin | >= 55 | 60.8 | 65.4 | 82.1 | deg | extracted |
+| OTA1 common-mode margin | >= 45 | 55.8 | 80.6 | 88.1 | deg | extracted |
+| int1 settling to 0.1 % | <= 30 | 17.3 | 21.3 | 25.5 | ns | extracted |
+| int1 sampled-charge residual | | 0.0032 | 0.0038 | 0.0112 | % | extracted |
+| wake, fast mode | <= 1 | | 0.41 | 0.48 | us | extracted leaves |
+| wake, low-power mode | <= 4 | 0.84 | 1.40 | 1.40 | us | extracted leaves |
+| DC error at +-FS/2, fast | <= 1 | | 0.013 | 0.022 | % FS | extracted leaves |
+| power, fast mode | <= 4.6 | | 1.95 | | mW | extracted leaves |
+| power, low-power mode | <= 0.6 | | 0.281 | | mW | extracted leaves |
+| analog power-down current | <= 1 | | 0.130 | | uA | extracted leaves |
+| peak SNDR, fast mode | >= 78 | 75.9 | 75.9 | 76.3 | dB | model, unmet |
+| peak SNDR, low-power mode | >= 78 | 75.7 | 75.7 | 76.2 | dB | model, unmet |
+| model against transistors, DC at +-FS/2 | <= 0.5 | 0.009 | 0.009 | 0.018 | % FS | model and extracted leaves |
+| offset under mismatch, 3 sigma (10 samples) | | -10.1 | | +10.6 | mV | extracted leaves |
 
 The model's noise at each integrator is an estimate from .noise with flicker and from kT/C, so
-the SNDR figures carry that estimate. The SNDR rows and the drawn first integrator's settling are
-unmet. The design notes (sections "Model and decimator" and "Layout of the first integrator") give
-the attempts and their figures, and the rows stand in the pending list of the sign-off. The drawn
-first integrator's settling above was measured with the 50 ohm references. With the source that
-section 4 requires, the same layout settles in 25.2 ns at tt, 25.2 ns at ff_cold, 25.9 ns at
-ss_cold and 28.1 ns at ss_hot (extracted, `make pex` at each corner).
+the SNDR figures carry that estimate. The SNDR rows are unmet; the design notes (section "Model
+and decimator") give the three attempts and their figures, and the rows stand in the pending
+list of the sign-off. The offset figure is reported before any trim and binds nothing; nine of
+its ten samples lie within 4.4 mV and one reads 7.5 mV.
 
 ## 6. Modes, power-down and wake
 
 LP selects the mode and may change only while PD = 1. While PD = 1 every bias segment is off, the
 OTA outputs and the common-mode nodes are parked, the phase generator holds its phases low and the
-analog blocks draw 0.128 uA at tt (schematic, pd bench; 19.7 uA at ff and 125 C, leakage). After PD
+analog blocks draw 0.130 uA at tt (extracted leaves, pd bench; 19.7 uA at ff and 125 C, leakage). After PD
 falls, the phase generator holds RST for 16 clocks in fast mode and 8 in low-power mode, during
 which the integrators are held at their common mode. Every OTA tail is within 2 % of its final
 current 0.48 us after release in fast mode and 1.40 us in low-power mode at the worst corner
-(schematic, wake bench). The first 50 bits after release are settling and should be discarded.
+(extracted leaves, wake bench). The first 50 bits after release are settling and should be discarded.
 
 ## 7. Decimator
 
@@ -178,6 +174,6 @@ The curves below are drawn by doc/plots.py from the runs named in each title.
 ![Output spectrum, low-power mode (model, tt)](sndr_low_spectrum.png)
 ![SNDR against input amplitude, low-power mode (model, tt)](sndr_low_amplitude.png)
 ![Peak SNDR over the test tones, fast mode (model, tt)](tone_sweep.png)
-![int1 settling in a stretched p2 (schematic, tt)](int1_settle.png)
-![Wake from power-down, fast mode (schematic, tt)](wake.png)
+![int1 settling in a stretched p2 (extracted integ1, tt)](int1_settle.png)
+![Wake from power-down, fast mode (extracted leaves, tt)](wake.png)
 ![The drawn first integrator](integ1_layout.png)
