@@ -245,7 +245,8 @@ clean-clone CI run of its own (H1-H11). The table below holds its findings.
      - no locked row that runs the whole modulator sees a drawn device
      - high
      - the drawn leaves get their layout keys in signoff/sdm.toml
-     - STATE_H3
+     - signoff run signoff/sdm.toml with the five leaves from their merged extraction (make
+       leaves): every locked and project row met as before but the SNDR rows; met
    * - H4
      - sndr_fast and sndr_low miss 78 dB at every corner; the noiseless loop reaches 77.46 dB
      - medium
@@ -262,14 +263,17 @@ clean-clone CI run of its own (H1-H11). The table below holds its findings.
      - with the OTA drawn, the planted Miller fault in its schematic moves nothing
      - medium
      - the second circuit fault moves to an undrawn leaf with a short bench
-     - STATE_H6
+     - quantizer input pair swapped (tests/faults/quantizer_pair_swapped.patch), caught by
+       q_sign at every corner; met
    * - H7
      - extracted leaves (one device a finger) take the modulator from about 385 to 605 MOS,
        about 31 CPU-minutes at ff_cold
      - high
      - a 122-cycle tt and ff_cold run timed before the layout keys land; merged extraction or
        fewer time points a cycle
-     - STATE_H7
+     - 122-cycle runs: ff_cold 235.9 s schematic, 508.3 s one device a finger, 268.3 s merged;
+       whole CI run: ff_cold modulator 22.1 CPU-minutes (20.4 before), 131.4 core-minutes in
+       all; met, the longest run grew by 8 % (README CPU table)
    * - H8
      - the first wiring targets (OUTP 0.3 pF, VGP 0.2 pF) lie below int1_caps' own 0.36 and
        0.19 pF
@@ -296,7 +300,8 @@ clean-clone CI run of its own (H1-H11). The table below holds its findings.
      - on a loaded machine the ff_cold modulator passed its 45-minute time-out and CI failed
      - high
      - every bench's minutes at least 4x its slowest run's CPU minutes; the longest run shrinks
-     - STATE_H11
+     - modulator minutes 100 (4.5x its 22.1 CPU-minutes), offset 40, flow 20, the rest
+       signoff's 30; whole CI run 29 min 17 s; met
 
 6. Review of the redrawn core
 =============================

@@ -446,6 +446,11 @@ made them and whether they come from the schematic, an extracted layout or the m
   over cycles 50-149 and over 50-599: the figure is the estimate's window meeting an idle
   pattern, not an offset. The next whole run (the quantizer change) reads -4.7 to +4.0 mV. The
   bench keeps the specified 150 cycles (100 in the estimate); the row reports and binds nothing.
+- **Offset with the drawn leaves** (offset bench, 10 fixed-seed samples at tt, whole CI run with
+  the leaves from their merged extraction): 3 sigma -10.1 to +10.6 mV, against -4.7 to +4.0 mV
+  on the schematics. Nine samples lie within 4.4 mV and sample 1 reads 7.5 mV; the estimate
+  comes in steps of 0.63 mV over its 100 cycles. The row reports and binds nothing; the cause of
+  the one larger sample was not examined.
 - **DC transfer** (`make dcsweep`, schematic, 350 cycles a level): every level from -3/4 to +3/4 FS
   lies within 0.029 % FS of ideal at tt and within 0.047 % FS at ss_cold (worst at -3/4 FS), so
   the mid-rail levels that the two specification points avoid show no dead zone.
