@@ -117,39 +117,44 @@ and a decimator integrator one bit short (decim_bench). The picture is doc/integ
 
 ## 2. CPU time
 
-The whole CI run of section 1 took 29 min 17 s on 8 cores and 131.4 core-minutes. The table
-below gives the CPU minutes of each bench in that run, summed over its corners, modes, samples
-and fault reruns (ngspice's analysis time for a deck, the command's own CPU time for a command
-bench, summed by meas/cpu_table.py).
+A second whole CI run, on the commit that brought these documents up to date (a clean clone
+beside the specification's lock, empty HOME), passed in 26 min 8 s and 115.0 core-minutes, with
+every figure of section 1 the same to the printed digits but int1_sampler in signoff/sdm.toml
+(0.0059 % at ff_cold; the two runs differ in the fourth digit of some figures). The table below
+gives the CPU minutes of each bench in that last run, summed over its corners, modes, samples and
+fault reruns (ngspice's analysis time for a deck, the command's own CPU time for a command
+bench, summed by meas/cpu_table.py). The run of section 1 took 131.4 core-minutes, with the
+ff_cold modulator at 22.1 CPU-minutes.
 
 | bench | runs | CPU minutes | slowest run (min) |
 |---|---|---|---|
-| modulator (sdm, with the model beside it in fast mode) | 8 | 59.4 | 22.1 (ff_cold, fast) |
-| offset (sdm) | 10 | 22.2 | 2.4 |
-| int1_settle (integ1, extracted) | 4 | 8.3 | 2.2 |
-| model (sdm, with the fault's reruns) | 8 | 7.9 | 1.0 |
-| phase_gen_tb (sdm) | 8 | 7.7 | 1.6 |
-| wake (sdm) | 8 | 6.4 | 1.4 |
-| int1_settle (sdm) | 4 | 5.3 | 1.4 |
-| decim_flow (sdm) | 1 | 3.9 | 3.9 |
-| pd (sdm) | 5 | 3.3 | 0.7 |
-| quantizer_tb (sdm, with the fault's reruns) | 8 | 3.0 | 0.4 |
+| modulator (sdm, with the model beside it in fast mode) | 8 | 52.1 | 19.8 (ff_cold, fast) |
+| offset (sdm) | 10 | 19.0 | 2.0 |
+| int1_settle (integ1, extracted) | 4 | 7.4 | 1.9 |
+| model (sdm, with the fault's reruns) | 8 | 7.4 | 1.0 |
+| phase_gen_tb (sdm) | 8 | 6.8 | 1.4 |
+| wake (sdm) | 8 | 5.5 | 1.2 |
+| int1_settle (sdm) | 4 | 4.5 | 1.2 |
+| decim_flow (sdm) | 1 | 3.5 | 3.5 |
+| quantizer_tb (sdm, with the fault's reruns) | 8 | 2.9 | 0.4 |
+| pd (sdm) | 5 | 2.5 | 0.5 |
 | ota1_ac (integ1, extracted) | 8 | 1.7 | 0.2 |
-| ota1_ac (sdm) | 8 | 0.9 | 0.1 |
-| ota2_ac (sdm) | 8 | 0.8 | 0.1 |
+| ota1_ac (sdm) | 8 | 0.7 | 0.1 |
+| ota2_ac (sdm) | 8 | 0.6 | 0.1 |
 | decim_bench (sdm, with the fault's rerun) | 2 | 0.3 | 0.2 |
 | switch_ron (sdm) | 5 | 0.1 | 0.1 |
 | decim_reset (sdm) | 1 | 0.0 | 0.0 |
-| all | 96 | 131.4 | |
+| all | 96 | 115.0 | |
 
 That is within the 200 core-minutes budgeted with the drawn leaves in every modulator run, and no
 bench run reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The slowest run, the
-ff_cold modulator, grew from 20.4 to 22.1 CPU-minutes with the drawn leaves. Their merged
-extraction keeps the schematic's device count (one device a finger cost 2.15x), and what is left
-is the leaves' parasitic capacitance, about 7-10 % a Newton iteration. Fewer time points a cycle
-saved nothing there, and device bypass, which saves 14 %, is not used (the design notes). Each
-bench's `minutes` is a hang guard of at least four times its slowest run: 100 for the modulator,
-40 for the offset bench, 20 for the flow and signoff's default of 30 for the rest.
+ff_cold modulator, read 19.8 and 22.1 CPU-minutes in the two runs with the drawn leaves, against
+20.4 on the schematics before. The leaves' merged extraction keeps the schematic's device count
+(one device a finger cost 2.15x), and what is left is their parasitic capacitance, about 7-10 %
+a Newton iteration. Fewer time points a cycle saved nothing there, and device bypass, which
+saves 14 %, is not used (the design notes). Each bench's `minutes` is a hang guard of at least
+four times its slowest run in either run: 100 for the modulator, 40 for the offset bench, 20 for
+the flow and signoff's default of 30 for the rest.
 
 ## 3. Set-up and use
 
