@@ -8,6 +8,7 @@
 #   make sndr MODE=fast|low CORNER=...                          model: spectrum, SNDR vs amplitude
 #   make sweep CORNER=...                                       model: SNDR over the 14 tones
 #   make finegrid CORNER=...                                    model: peak on a 0.1 dB grid
+#   make attempts                                               model: the SNDR rows' three attempts
 #   make decim                                                  decimator bench and reset test
 #   make flow                                                   decimator through the stock flow
 #   make layout | drc | lvs | pex CORNER=...                    the drawn first integrator
@@ -38,10 +39,10 @@ LP_fast := 0
 LP_low := 1
 
 .PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout leaves drc lvs \
-	pex crossings dcsweep sweep finegrid refsweep
+	pex crossings dcsweep sweep finegrid refsweep attempts
 
 help:
-	@sed -n '3,22p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,23p' Makefile | sed 's/^# \{0,1\}//'
 
 check-mode:
 	@if [ -z "$(filter $(MODE),$(MODES))" ] || [ "$(words $(MODE))" != 1 ]; then \
@@ -120,6 +121,16 @@ finegrid: check-corner
 	  $(PYTHON) meas/amp_grid.py build/sim/finegrid-$(CORNER) ideal=model/ideal.params \
 	  $(CORNER)=build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params --seeds 1 2 3 -j 2 \
 	  && exit $$st
+
+# the SNDR rows' three attempts (doc/attempts/): the model bench at every corner, then each
+# attempt's noise at int1 on its parameter files, both modes. The verdict of signoff sim stays in
+# the logs, since the SNDR rows miss.
+attempts: leaves
+	@mkdir -p build/sim
+	@for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out build/sim/model-$$c \
+	  > build/sim/model-$$c.log 2>&1 & done; wait
+	$(PYTHON) meas/sndr_attempts.py build/sim/attempts \
+	  $(foreach c,$(CORNERS),$(c)=build/sim/model-$(c)/spec/model/$(c)) -j 4
 
 # ---- sinc3 decimator: the model's bitstream against a convolution (Verilator), unknown bits
 # after PD (Icarus), the stock flow at slow and fast (flow/run.sh, in build/flow)

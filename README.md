@@ -80,11 +80,10 @@ The table below holds the specification's rows.
 LVS matches integ1 and its five leaves, int1_settle, int1_sampler and the OTA rows are met at
 every corner, and the planted layout fault is caught. `signoff run signoff/sdm.toml` ends SIGNOFF
 OPEN with the two SNDR rows on the pending list. They miss 78 dB at every corner after three
-recorded attempts (the design notes): the specified loop sits on its ceiling, and the noise at
-int1 (an estimate from .noise with flicker and from kT/C) costs about 2 dB. The lock records the
-attempts as out_of_reach text, which signoff reads as file names, so the two rows print as
-errors rather than as unmet; the pending rows say so, and the model bench prints the figures
-above in every run. The offset's 3 sigma comes from nine samples within 4.4 mV and one at
+recorded attempts, each in its own record (doc/attempts/sndr-1.md to sndr-3.md, figures in both
+modes at every corner): the specified loop sits on its ceiling, and the noise at int1 (an
+estimate from .noise with flicker and from kT/C) costs about 2 dB. signoff prints them as unmet
+and recorded as out of reach, and the model bench prints the figures above in every run. The offset's 3 sigma comes from nine samples within 4.4 mV and one at
 7.5 mV; the row binds nothing.
 
 The project's own rows (signoff/sdm.toml, extracted leaves, and signoff/integ1.toml where
@@ -181,6 +180,7 @@ then `signoff run` on every configuration in signoff/. Other targets are listed 
 | make sndr MODE=... CORNER=... | the model at that corner: spectrum and SNDR against amplitude (PNG) |
 | make sweep CORNER=... | the model's peak SNDR at each of the 14 test tones (table, PNG) |
 | make finegrid CORNER=... | the model's peak SNDR at the fixed tone on a 0.1 dB grid, ideal and corner parameters, three seeds |
+| make attempts | the SNDR rows' three attempts on the model, both modes, every corner (the tables of doc/attempts/) |
 | make decim | the decimator's bench (Verilator, the model's bitstream) and reset test (Icarus) |
 | make flow | the decimator through the stock flow, slack at slow and fast, violations |
 | make crossings | each block's shortest bench at the crossings (outside CI) |
@@ -206,10 +206,10 @@ ends SIGNOFF OPEN (the two SNDR rows).
 ## 5. Layout of the project
 
     cells/     one block a file, hand-written SPICE (leaf blocks, and the parents integ1, integ2, sdm)
-    benches/   plain ngspice decks run by signoff; crossings.toml for the runs outside CI
+    benches/   plain ngspice decks run by signoff, model_bench.py and modulator_bench.py (the
+               command benches of the model), crossings.toml for the runs outside CI
     layout/    integ1.tcl (Magic script over the kit's generators), leaves_ext.tcl (the leaves'
                merged extraction), plot.py (the layout picture)
-    benches/   also model_bench.py and modulator_bench.py, the command benches of the model
     model/     sdm_model.sv (real-number behavioural model), ideal.params
     rtl/       decim_sinc3.sv (sinc3 decimator by 88)
     tb/        model_tb.sv, decim_tb.sv (Verilator), decim_reset_tb.sv (Icarus)
@@ -218,4 +218,5 @@ ends SIGNOFF OPEN (the two SNDR rows).
     signoff/   sdm.toml, integ1.toml, sdm.limits.toml (locked), pending
     tests/     pytest tests of meas/; cases/ (self-written inputs), faults/ (planted bugs)
     doc/       datasheet, design notes (failures, causes, fixes), the design-review table,
-               the curves and their generator plots.py, the layout picture
+               the curves and their generator plots.py, the layout picture, and attempts/ (the
+               SNDR rows' three records, made by make attempts)

@@ -134,9 +134,9 @@ modes that the row names; limits are the specification's.
 | offset under mismatch, 3 sigma (10 samples) | | -10.1 | | +10.6 | mV | extracted leaves |
 
 The model's noise at each integrator is an estimate from .noise with flicker and from kT/C, so
-the SNDR figures carry that estimate. The SNDR rows are unmet; the design notes (section "Model
-and decimator") give the three attempts and their figures, and the rows stand in the pending
-list of the sign-off. The offset figure is reported before any trim and binds nothing; nine of
+the SNDR figures carry that estimate. The SNDR rows are unmet after three attempts, each with
+its figures in both modes at every corner in its own record (doc/attempts/), and the rows stand
+in the pending list of the sign-off as unmet and recorded as out of reach. The offset figure is reported before any trim and binds nothing; nine of
 its ten samples lie within 4.4 mV and one reads 7.5 mV.
 
 ## 6. Modes, power-down and wake
