@@ -7,7 +7,8 @@ Design review
 
 The plan was reviewed before any circuit (F1-F10, cases 1 and 2), the first circuit after it ran
 at every corner (R1-R11), the repairs before the corners were closed (G1-G6), and the drawn core
-with the model and the decimator (H1-H11). Each finding
+with the model and the decimator (H1-H11), the redrawn core (J1-J5), and the fourth landing with the
+three-level plan (K1-K9). Each finding
 is listed below with its severity, the fix or the reason for none, the test or run that covers
 it, and its state. Schematic figures come from the transistor schematics with estimated wire
 loads; extracted figures name the drawn block.
@@ -353,3 +354,74 @@ table below holds what that reading found.
      - not used; the merged extraction is the way down that is taken, and the growth it leaves
        is recorded
      - README CPU table
+
+7. Review of the fourth landing and of the three-level plan
+===========================================================
+
+The fourth landing was reviewed with a clean-clone CI run beside the lock, and the three-level
+plan by a reader of the plan, the cells, the model and the configurations (K1-K9). Only K7 and
+K9 are closed so far; the others belong to the three-level mode and the drawn leaves beyond
+integ1, which are not built yet, and stay open with the test or run that must show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - K1
+     - the three-level noise estimate started from 212 uV; as built the noise at int1 is about
+       280 uV at tt, so the three-level loop reads about 81 dB, not above it
+     - medium
+     - the three-level rows bind 78 dB at every corner, 81 dB is a stretch row; the noise is
+       tabled by source
+     - sndr_tri rows on the model; noise table; open (three-level mode not built)
+   * - K2
+     - drawing the quantizer and int2_caps blinds the planted faults on them
+     - medium
+     - each becomes a slip made in both the schematic and the layout script, or moves to an
+       undrawn leaf
+     - the faults in CI; open (no further leaf drawn yet)
+   * - K3
+     - pd_current_hot reads 19.7 uA at ff_cold's supply, 1.98 V, at 125 C
+     - medium
+     - budget at ff, 1.98 V, 125 C with 20 % margin, 0.8 uA in all
+     - pd bench per supply pin; open
+   * - K4
+     - a threshold latch with the 4/0.15 pair has about 18 mV 3 sigma offset
+     - high
+     - each threshold pair at least 8 um2 of W L, or an offset-cancelled network
+     - threshold rows with samples; open (three-level mode not built)
+   * - K5
+     - the locked stretch rows read the same figures as the binding SNDR rows
+     - low
+     - the three-level mode gets figures of its own under project rows
+     - signoff run signoff/sdm.toml; open (three-level mode not built)
+   * - K6
+     - the int1 zero state floats the plates at the input's common mode
+     - low
+     - a recorded dcsweep in TRI = 1 at 0.8 and 1.0 V input common mode
+     - design notes; open (three-level mode not built)
+   * - K7
+     - the SNDR rows read as errors: the lock gave their out_of_reach as text, read as file
+       names
+     - medium
+     - the lock names three record files; doc/attempts/sndr-1.md to sndr-3.md hold one attempt
+       each with its figures in both modes at every corner (make attempts); the pending rows
+       drop 'tool:' and give the best figures
+     - signoff run signoff/sdm.toml prints both rows unmet and recorded as out of reach; closed
+   * - K8
+     - CI wall time 30 min 20 s before the three-level runs; three CPU figures for the slowest
+       run in the README, the comment and the review
+     - medium
+     - the three-level runs paid for inside 200 core-minutes; one set of CPU figures
+     - README CPU table from the last whole CI run; open (three-level runs not added)
+   * - K9
+     - README section 5 listed benches/ twice; README and datasheet repeated the out_of_reach
+       misreading
+     - low
+     - corrected with K7
+     - read at the next review; closed

@@ -116,39 +116,39 @@ and a decimator integrator one bit short (decim_bench). The picture is doc/integ
 
 ## 2. CPU time
 
-A second whole CI run, on the commit that brought these documents up to date (a clean clone
-beside the specification's lock, empty HOME), passed in 26 min 8 s and 115.0 core-minutes, with
-every figure of section 1 the same to the printed digits but int1_sampler in signoff/sdm.toml
-(0.0059 % at ff_cold; the two runs differ in the fourth digit of some figures). The table below
-gives the CPU minutes of each bench in that last run, summed over its corners, modes, samples and
-fault reruns (ngspice's analysis time for a deck, the command's own CPU time for a command
-bench, summed by meas/cpu_table.py). The run of section 1 took 131.4 core-minutes, with the
-ff_cold modulator at 22.1 CPU-minutes.
+The last whole CI run, on the commit that added the SNDR rows' records (a clean clone beside the
+specification's lock, empty HOME, CI=true), passed in 34 min 10 s and 153.7 core-minutes, with
+the figures of section 1 but the SNDR ranges (sndr_fast 75.91-76.28 dB, sndr_low
+75.74-76.36 dB over the corners). The table below gives the CPU minutes of each bench in that
+run, summed over its corners, modes, samples and fault reruns (ngspice's analysis time for a
+deck, the command's own CPU time for a command bench, summed by meas/cpu_table.py). Every bench
+took 20-30 % more CPU than in the run before it (115.0 core-minutes) with no change to any
+circuit or deck, so the machine was slower for this run.
 
 | bench | runs | CPU minutes | slowest run (min) |
 |---|---|---|---|
-| modulator (sdm, with the model beside it in fast mode) | 8 | 52.1 | 19.8 (ff_cold, fast) |
-| offset (sdm) | 10 | 19.0 | 2.0 |
-| int1_settle (integ1, extracted) | 4 | 7.4 | 1.9 |
-| model (sdm, with the fault's reruns) | 8 | 7.4 | 1.0 |
-| phase_gen_tb (sdm) | 8 | 6.8 | 1.4 |
-| wake (sdm) | 8 | 5.5 | 1.2 |
-| int1_settle (sdm) | 4 | 4.5 | 1.2 |
-| decim_flow (sdm) | 1 | 3.5 | 3.5 |
-| quantizer_tb (sdm, with the fault's reruns) | 8 | 2.9 | 0.4 |
-| pd (sdm) | 5 | 2.5 | 0.5 |
-| ota1_ac (integ1, extracted) | 8 | 1.7 | 0.2 |
-| ota1_ac (sdm) | 8 | 0.7 | 0.1 |
-| ota2_ac (sdm) | 8 | 0.6 | 0.1 |
-| decim_bench (sdm, with the fault's rerun) | 2 | 0.3 | 0.2 |
+| modulator (sdm, with the model beside it in fast mode) | 8 | 67.6 | 25.0 (ff_cold, fast) |
+| offset (sdm) | 10 | 26.1 | 2.7 |
+| int1_settle (integ1, extracted) | 4 | 12.4 | 3.6 |
+| model (sdm, with the fault's reruns) | 8 | 9.1 | 1.3 |
+| phase_gen_tb (sdm) | 8 | 8.4 | 1.8 |
+| wake (sdm) | 8 | 7.6 | 1.5 |
+| int1_settle (sdm) | 4 | 6.5 | 1.7 |
+| decim_flow (sdm) | 1 | 4.4 | 4.4 |
+| quantizer_tb (sdm, with the fault's reruns) | 8 | 3.8 | 0.7 |
+| pd (sdm) | 5 | 3.4 | 0.8 |
+| ota1_ac (integ1, extracted) | 8 | 2.3 | 0.3 |
+| ota1_ac (sdm) | 8 | 0.9 | 0.1 |
+| ota2_ac (sdm) | 8 | 0.8 | 0.1 |
+| decim_bench (sdm, with the fault's rerun) | 2 | 0.4 | 0.2 |
 | switch_ron (sdm) | 5 | 0.1 | 0.1 |
 | decim_reset (sdm) | 1 | 0.0 | 0.0 |
-| all | 96 | 115.0 | |
+| all | 96 | 153.7 | |
 
-That is within the 200 core-minutes budgeted with the drawn leaves in every modulator run, and no
-bench run reaches 25 minutes, so CI fits 120 minutes on a 2-core machine. The slowest run, the
-ff_cold modulator, read 19.8 and 22.1 CPU-minutes in the two runs with the drawn leaves, against
-20.4 on the schematics before. The leaves' merged extraction keeps the schematic's device count
+That is within the 200 core-minutes budgeted with the drawn leaves in every modulator run. The
+slowest run, the ff_cold fast-mode modulator, read 25.0 CPU-minutes (1498 s) in this run, at the
+25-minute limit, against 19.8 and 22.1 in the two runs before it; it takes about twice the CPU of
+the other corners (718-802 s), and why is not yet found. The leaves' merged extraction keeps the schematic's device count
 (one device a finger cost 2.15x), and what is left is their parasitic capacitance, about 7-10 %
 a Newton iteration. Fewer time points a cycle saved nothing there, and device bypass, which
 saves 14 %, is not used (the design notes). Each bench's `minutes` is a hang guard of at least

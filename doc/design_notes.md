@@ -520,6 +520,13 @@ The table below gives the estimate against ideal at each level, in % FS.
   land within 0.06 dB of the ideal difference equations on the same grid (77.85 dB). The finest
   grid lifts the tt figure by at most 0.3 dB over the 0.5 dB grid of the bench (76.12 dB), so
   it falls short by 1.6 dB for the reason given under attempt 3 above.
+- **Attempts 2 and 3 had been recorded with fast-mode parameters at tt only.** The SNDR rows'
+  records need each attempt's figures in both modes at every corner. Fix: `make attempts` runs
+  the model bench at every corner and then each attempt's noise at int1 on those parameter
+  files in both modes (meas/sndr_attempts.py); each attempt has its own record under
+  doc/attempts/. Best figures (model, runs of 2026-12-24): attempt 1 75.91-76.61 dB fast and
+  75.74-76.18 dB low; attempt 2 76.47-77.31 dB fast and 76.47-77.30 dB low; attempt 3
+  76.38-76.76 dB fast and 76.57-77.32 dB low. No case reaches 78 dB.
 - **Longer records** (make sndr, make sweep at tt; model, tt parameters). make sndr: 76.12 dB
   fast and 76.44 dB low, both at -3.5 dBFS (doc/ curves). make sweep, fast mode, peak over the
   -6...-2 dBFS grid at each of the 14 tones: 74.95 dB (22.13 kHz) to 78.13 dB (74.98 kHz),

@@ -20,4 +20,6 @@ Why it falls short: at tt the noise at int1 is kT/C of Cs1 126 uV, OTA1 white 12
 flicker 215 uV (its in-band power as white noise). With no noise at all the same tone and tt
 parameters reach 77.46 dB, and the ideal difference equations of the specified loop peak at
 77.85 dB on a 0.1 dB grid, so the one-bit (1 - z^-1)^2 loop at OSR 88 sits within 0.2 dB of
-78 dB before any noise, and the estimated noise costs about 2 dB.
+78 dB before any noise, and the estimated noise costs about 2 dB. The model bench of a later
+whole CI run read 75.91-76.28 dB fast and 75.74-76.36 dB low over the same corners; the runs
+differ by up to 0.3 dB at ff_cold, and neither reaches 78 dB.
