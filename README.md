@@ -152,7 +152,7 @@ the other corners (718-802 s), and why is not yet found. The leaves' merged extr
 (one device a finger cost 2.15x), and what is left is their parasitic capacitance, about 7-10 %
 a Newton iteration. Fewer time points a cycle saved nothing there, and device bypass, which
 saves 14 %, is not used (the design notes). Each bench's `minutes` is a hang guard of at least
-four times its slowest run in either run: 100 for the modulator, 40 for the offset bench, 20 for
+four times its slowest run: 100 for the modulator, 40 for the offset bench, 20 for
 the flow and signoff's default of 30 for the rest.
 
 ## 3. Set-up and use
