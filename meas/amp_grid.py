@@ -10,7 +10,6 @@ Run from the project root:
     python3 meas/amp_grid.py OUT_FOLDER NAME=PARAMS [NAME=PARAMS ...] [--seeds 1 2 3] [-j 2]
 """
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,15 +30,7 @@ def grid():
 
 def with_seed(params_file, seed, path):
     """Copy of a parameter file with its seed line set to seed."""
-    params_file = Path(params_file)
-    if not params_file.is_file():
-        raise MeasError(f"no parameter file {params_file}")
-    text = params_file.read_text()
-    new, count = re.subn(r"(?m)^seed\s*=.*$", f"seed        = {int(seed)}", text)
-    if count != 1:
-        raise MeasError(f"{params_file} has {count} seed lines, not one")
-    Path(path).write_text(new)
-    return Path(path)
+    return model_run.with_value(params_file, "seed", int(seed), path)
 
 
 def peaks(exe, params_file, workdir, seeds, tone_bin, n, jobs=1):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------------------------
 """Verilator build of tb/model_tb.sv with model/sdm_model.sv, parameter files, tone sweeps."""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -35,6 +36,20 @@ IDEAL = {"vref": FS_V, "a1": 0.25, "a2": 0.5, "b2": 0.25, "a0_1_db": 300, "a0_2_
          "beta_1": 0.8, "beta_2": 1 / 1.75, "tau_1_ns": 0, "tau_2_ns": 0, "sr_1_vus": 1e9,
          "sr_2_vus": 1e9, "swing_1": 1e3, "swing_2": 1e3, "t_settle_ns": 33.5, "noise_1_uv": 0,
          "noise_2_uv": 0, "vos_mv": 0, "q_offset_mv": 0, "q_hyst_mv": 0, "seed": 1}
+
+
+def with_value(params_file, name, value, path):
+    """Copy of a parameter file with the one line of NAME set to VALUE; a missing file, or a
+    count of such lines other than one, raises."""
+    params_file = Path(params_file)
+    if not params_file.is_file():
+        raise MeasError(f"no parameter file {params_file}")
+    text, count = re.subn(rf"(?m)^{name}\s*=.*$", f"{name:<12s}= {value:.10g}",
+                          params_file.read_text())
+    if count != 1:
+        raise MeasError(f"{params_file} has {count} {name} lines, not one")
+    Path(path).write_text(text)
+    return Path(path)
 
 
 def build(outdir, jobs=1):

@@ -65,15 +65,7 @@ def noise_1_uv(noise_uv, flicker_uv, attempt):
 
 def with_noise(params_file, noise_uv, path):
     """Copy of a parameter file with its noise_1_uv line set."""
-    params_file = Path(params_file)
-    if not params_file.is_file():
-        raise MeasError(f"no parameter file {params_file}")
-    text, count = re.subn(r"(?m)^noise_1_uv\s*=.*$", f"noise_1_uv  = {noise_uv:.6g}",
-                          params_file.read_text())
-    if count != 1:
-        raise MeasError(f"{params_file} has {count} noise_1_uv lines, not one")
-    Path(path).write_text(text)
-    return Path(path)
+    return model_run.with_value(params_file, "noise_1_uv", noise_uv, path)
 
 
 def cases(runs):

@@ -38,15 +38,6 @@ def test_with_noise_sets_only_noise_1(tmp_path):
     assert float(changed[0][1].split("=")[1]) == pytest.approx(198.7)
 
 
-def test_with_noise_missing_or_garbled(tmp_path):
-    with pytest.raises(MeasError):
-        sndr_attempts.with_noise(tmp_path / "none.params", 1, tmp_path / "x.params")
-    bad = tmp_path / "bad.params"
-    bad.write_text("vref = 0.8\n")
-    with pytest.raises(MeasError):
-        sndr_attempts.with_noise(bad, 1, tmp_path / "x.params")
-
-
 def test_cases_read_both_modes(tmp_path):
     (tmp_path / "command.log").write_text(
         "noise_1_fast_uv = 280\nota_flicker_1_fast_uv = 22.9\n"

@@ -525,8 +525,10 @@ The table below gives the estimate against ideal at each level, in % FS.
   the model bench at every corner and then each attempt's noise at int1 on those parameter
   files in both modes (meas/sndr_attempts.py); each attempt has its own record under
   doc/attempts/. Best figures (model, runs of 2026-12-24): attempt 1 75.91-76.61 dB fast and
-  75.74-76.18 dB low; attempt 2 76.47-77.31 dB fast and 76.47-77.30 dB low; attempt 3
-  76.38-76.76 dB fast and 76.57-77.32 dB low. No case reaches 78 dB.
+  75.74-76.18 dB low; attempt 2 76.58-77.31 dB fast and 76.47-77.30 dB low; attempt 3
+  76.38-76.76 dB fast and 76.29-77.32 dB low. No case reaches 78 dB. A first version of the
+  script wrote the rescaled noise with 6 significant digits, which moved two figures by up to
+  0.3 dB (the seeded noise follows the value): the scatter of one seed, not a change of design.
 - **Longer records** (make sndr, make sweep at tt; model, tt parameters). make sndr: 76.12 dB
   fast and 76.44 dB low, both at -3.5 dBFS (doc/ curves). make sweep, fast mode, peak over the
   -6...-2 dBFS grid at each of the 14 tones: 74.95 dB (22.13 kHz) to 78.13 dB (74.98 kHz),

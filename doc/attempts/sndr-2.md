@@ -13,7 +13,7 @@ The table below gives the peak SNDR in both modes at every corner (model view).
 | --- | --- | --- | --- |
 | tt      | 198 / 193 uV | 77.31 dB at -4.5 dBFS | 76.47 dB at -4.0 dBFS |
 | ss_hot  | 206 / 196 uV | 76.58 dB at -3.5 dBFS | 76.75 dB at -4.5 dBFS |
-| ss_cold | 178 / 180 uV | 76.47 dB at -4.5 dBFS | 77.30 dB at -3.5 dBFS |
+| ss_cold | 178 / 180 uV | 76.73 dB at -4.5 dBFS | 77.30 dB at -3.5 dBFS |
 | ff_cold | 190 / 189 uV | 76.90 dB at -4.5 dBFS | 76.78 dB at -3.0 dBFS |
 
 Why it falls short: halving every noise power at int1 gains 0.3 to 1.4 dB, and no corner

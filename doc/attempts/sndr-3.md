@@ -14,10 +14,11 @@ The table below gives the peak SNDR in both modes at every corner (model view).
 | tt      | 208 / 205 uV | 76.38 dB at -6.0 dBFS | 77.32 dB at -4.5 dBFS |
 | ss_hot  | 223 / 213 uV | 76.41 dB at -3.5 dBFS | 76.69 dB at -3.0 dBFS |
 | ss_cold | 186 / 183 uV | 76.76 dB at -6.0 dBFS | 76.77 dB at -4.0 dBFS |
-| ff_cold | 198 / 198 uV | 76.59 dB at -3.0 dBFS | 76.57 dB at -4.5 dBFS |
+| ff_cold | 198 / 198 uV | 76.59 dB at -3.0 dBFS | 76.29 dB at -5.5 dBFS |
 
 Why it falls short: the noise at int1 falls by about a quarter, yet the peak moves by less than
 the scatter of the seeded noise (up to 0.8 dB between seeds on the earlier fine-grid run at tt),
-and no corner reaches 78 dB. The ceiling is the loop's: the specified one-bit loop at OSR 88
+and no corner reaches 78 dB. Writing the noise with 6 instead of 10 significant digits moved
+two of these figures by up to 0.3 dB, since the seeded noise follows it. The ceiling is the loop's: the specified one-bit loop at OSR 88
 peaks at 77.85 dB with ideal parts at this tone (0.1 dB grid), so no noise cut closes the row.
 The way past it is a loop with more quantizer levels on the same NTF.
