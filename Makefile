@@ -1,15 +1,15 @@
 # sdm: second-order switched-capacitor delta-sigma modulator, SKY130 1.8 V.
 #
-#   make tran MODE=fast|low CORNER=tt|ss_hot|ss_cold|ff_cold   whole modulator on transistors
+#   make tran MODE=fast|low CORNER=... TRI=0|1                 whole modulator on transistors
 #   make wake MODE=fast|low CORNER=...                          power-down release, tail currents
 #   make settle CORNER=...                                      first integrator settling
 #   make ota CORNER=... MODE=...                                OTA loops (ota1_ac, ota2_ac)
 #   make pd CORNER=...                                          power-down current
-#   make sndr MODE=fast|low CORNER=...                          model: spectrum, SNDR vs amplitude
+#   make sndr MODE=fast|low CORNER=... TRI=0|1                 model: spectrum, SNDR vs amplitude
 #   make sweep CORNER=...                                       model: SNDR over the 14 tones
 #   make finegrid CORNER=...                                    model: peak on a 0.1 dB grid
 #   make attempts                                               model: the SNDR rows' three attempts
-#   make decim                                                  decimator bench and reset test
+#   make decim TRI=0|1                                          decimator bench and reset test
 #   make flow                                                   decimator through the stock flow
 #   make layout | drc | lvs | pex CORNER=...                    the drawn first integrator
 #   make leaves                                                 its leaves extracted, fingers merged
@@ -20,7 +20,8 @@
 #   make check                                                  the tests, then signoff run on
 #                                                               every configuration in signoff/
 # Results of `signoff sim` land in build/sim/TARGET-CORNER[-MODE]/ (spec/table.md, spec/values.csv,
-# each run's deck and log).
+# each run's deck and log). A run's target prints its figures and the rows of its own mode, and
+# ends with status 0 once the run completed; a row's verdict is signoff run's.
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -29,7 +30,9 @@ LIMITS := signoff/sdm.limits.toml
 
 MODE ?= fast
 CORNER ?= tt
+TRI ?= 0
 MODES := fast low
+TRIS := 0 1
 # the corner names of the specification, read from its limits file
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1; next} c && /^name *=/{gsub(/[" ]/,"",$$0); sub(/name=/,"",$$0); print; c=0}' $(LIMITS))
 # every configuration in signoff/ (the project's own, not the included limits)
@@ -38,7 +41,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LP_fast := 0
 LP_low := 1
 
-.PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout leaves drc lvs \
+.PHONY: help tran wake settle ota pd test check check-mode check-corner check-tri sndr decim layout leaves drc lvs \
 	pex crossings dcsweep sweep finegrid refsweep attempts
 
 help:
@@ -48,6 +51,10 @@ check-mode:
 	@if [ -z "$(filter $(MODE),$(MODES))" ] || [ "$(words $(MODE))" != 1 ]; then \
 	  echo "error: MODE=$(MODE) does not exist; valid modes: $(MODES)" >&2; exit 2; fi
 
+check-tri:
+	@if [ -z "$(filter $(TRI),$(TRIS))" ] || [ "$(words $(TRI))" != 1 ]; then \
+	  echo "error: TRI=$(TRI) does not exist; valid values: $(TRIS)" >&2; exit 2; fi
+
 check-corner:
 	@if [ -z "$(CORNERS)" ]; then echo "error: no corners read from $(LIMITS)" >&2; exit 2; fi
 	@if [ -z "$(filter $(CORNER),$(CORNERS))" ] || [ "$(words $(CORNER))" != 1 ]; then \
@@ -56,20 +63,34 @@ check-corner:
 # each run has its own folder, so that several can run side by side
 OUT = build/sim/$@-$(CORNER)-$(MODE)
 
-tran: check-mode check-corner
-	signoff sim $(CONFIG) modulator --corner $(CORNER) --at lp=$(LP_$(MODE)) --out $(OUT)
+# $(call user_run,BENCHES,AT,FOLDER[,ROWS]): signoff sim into FOLDER.log, then its figures and the
+# rows of this run's mode (meas/sim_rows.py, ROWS its further flags); a row of the other mode is
+# not this run's to judge
+define user_run
+@mkdir -p build/sim
+@st=0; signoff sim $(CONFIG) $(1) --corner $(CORNER) $(foreach a,$(2),--at $(a)) --out $(3) \
+  > $(3).log 2>&1 || st=$$?; \
+  $(PYTHON) meas/sim_rows.py $(3).log $(CONFIG) $(foreach a,$(2),--at $(a)) $(4) --status $$st
+endef
+
+# TRI = 1 runs the three-level bench modulator_tri
+TRAN_BENCH_0 := modulator
+TRAN_BENCH_1 := modulator_tri
+
+tran: check-mode check-corner check-tri
+	$(call user_run,$(TRAN_BENCH_$(TRI)),lp=$(LP_$(MODE)),$(OUT)-tri$(TRI))
 
 wake: check-mode check-corner
-	signoff sim $(CONFIG) wake --corner $(CORNER) --at lp=$(LP_$(MODE)) --out $(OUT)
+	$(call user_run,wake,lp=$(LP_$(MODE)),$(OUT))
 
 settle: check-corner
-	signoff sim $(CONFIG) int1_settle --corner $(CORNER) --at lp=0 --out build/sim/$@-$(CORNER)
+	$(call user_run,int1_settle,lp=0,build/sim/$@-$(CORNER))
 
 ota: check-mode check-corner
-	signoff sim $(CONFIG) ota1_ac ota2_ac --corner $(CORNER) --at lp=$(LP_$(MODE)) --out $(OUT)
+	$(call user_run,ota1_ac ota2_ac,lp=$(LP_$(MODE)),$(OUT))
 
 pd: check-corner
-	signoff sim $(CONFIG) pd --corner $(CORNER) --out build/sim/$@-$(CORNER)
+	$(call user_run,pd,,build/sim/$@-$(CORNER))
 
 # ---- outside CI: the crossings and the DC transfer (benches/crossings.toml)
 CROSS := benches/crossings.toml
@@ -103,9 +124,9 @@ check: test layout leaves
 
 # ---- the model: spectrum and SNDR against amplitude (make sndr), SNDR over the 14 tones of F1
 # (make sweep). The plots are drawn even when a row misses; signoff's status is make's.
-sndr: check-mode check-corner
-	@st=0; signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
-	  $(PYTHON) meas/sndr_plot.py build/sim/model-$(CORNER) $(MODE) --out build/sim/sndr-$(CORNER) && exit $$st
+sndr: check-mode check-corner check-tri
+	$(call user_run,model,,build/sim/model-$(CORNER),--mode $(MODE) --tri $(TRI))
+	$(PYTHON) meas/sndr_plot.py build/sim/model-$(CORNER) $(MODE) --tri $(TRI) --out build/sim/sndr-$(CORNER)
 
 sweep: check-corner
 	@st=0; test -f build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params || \

@@ -159,11 +159,17 @@ echo "cc_pf = $&cc_pf"
 
 
 # ---- existing benches -------------------------------------------------------------------------
-def bench_deck(workdir, bench, lp=None, tag=None):
-    """benches/BENCH.sp with the header, lp and the netlist in front, includes made absolute."""
+def bench_deck(workdir, bench, lp=None, tag=None, params=None):
+    """benches/BENCH.sp with the header, lp and the netlist in front, includes made absolute;
+    params {name: value} go before .control, after the deck's own (the last .param counts)."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = "\n".join(lines[1:])
     body = re.sub(r"^(\.include\s+)benches/", rf"\g<1>{ROOT}/benches/", body, flags=re.M)
+    if params:
+        if not re.search(r"^\.control", body, flags=re.M):
+            raise MeasError(f"benches/{bench}.sp has no .control section for its parameters")
+        extra = "".join(f".param {k} = {v}\n" for k, v in params.items())
+        body = re.sub(r"^\.control", extra + ".control", body, count=1, flags=re.M)
     return ngspice(workdir, tag or bench, deck_head(lines[0], lp) + body + "\n")
 
 

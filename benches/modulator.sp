@@ -2,8 +2,8 @@
 * ----------------------------------------------------------------------------------------------
 .param tclk  = {(1/14.08e6)*(1 + 7*lp)}
 .param tpd   = 0.3u
-* low-power mode runs only the cycles that its power figure needs
-.param half  = {350 - 320*lp}
+* low-power mode runs only the cycles that its power figure needs; TRI = 1 runs 150 a half
+.param half  = {30 + (1 - lp)*(320 - 200*tri)}
 .param tsw   = {tpd + half*tclk}
 .param tstop = {tpd + (2*half + 2)*tclk}
 .include benches/sdm_bench.inc
@@ -13,7 +13,7 @@ VIP vip_s 0 pwl(0 1.1 {tsw} 1.1 {tsw+1n} 0.7)
 VIN vin_s 0 pwl(0 0.7 {tsw} 0.7 {tsw+1n} 1.1)
 VPD pd    0 pwl(0 {vdd} {tpd} {vdd} {tpd+1n} 0)
 
-.save v(clk) v(pd) v(bit) v(xdut.p1) v(xdut.rst) v(xdut.x2p) v(xdut.x2n)
+.save v(clk) v(pd) v(bit) v(zero) v(xdut.p1) v(xdut.rst) v(xdut.x2p) v(xdut.x2n)
 + v(vdda) v(vddd) v(vib) v(vrp_s) v(vrn_s) v(vcmi) v(vcmo)
 + i(VDDA) i(VDDD) i(VDT1) i(VDT2) i(VIB) i(VRP) i(VRN) i(VCI) i(VCO)
 .tran 0.5n {tstop} 0 {tclk/36}
@@ -29,7 +29,7 @@ let x2 = v(xdut.x2p) - v(xdut.x2n)
 * reference currents drawn from each source, positive out of the source into the pin
 let irefp = -i(VRP)
 let irefn = -i(VRN)
-wrdata modulator.txt v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2 irefp irefn
+wrdata modulator.txt v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2 irefp irefn v(zero)
 * CPU seconds for the README's table
 rusage time
 .endc

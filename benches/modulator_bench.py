@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------------------------------
 # modulator_bench.py  whole modulator on transistors, model beside it
 # ----------------------------------------------------------------------------------------------
-"""Command bench `modulator`: benches/modulator.sp on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, its
-post script, and in fast mode the model at the same corner on the same DC pair (dc_diff_pct).
+"""Command benches `modulator` and, with --tri, `modulator_tri`: benches/modulator.sp on
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST (with --tri at TRI = 1), its post script, and in fast mode
+the model at the same corner on the same DC pair (dc_diff_pct).
 
 The transistor figures print whatever the model does; a model part that cannot run leaves
 dc_diff_pct unprinted, so that its row fails as not measured.
-Run: python3 benches/modulator_bench.py (signoff sets SIGNOFF_DIR, _HEADER, _NETLIST, _LP).
+Run: python3 benches/modulator_bench.py [--tri] (signoff sets SIGNOFF_DIR, _HEADER, _NETLIST, _LP).
 """
 import math
 import os
@@ -32,14 +33,15 @@ def lp_value():
     return lp
 
 
-def transistors(workdir, lp):
+def transistors(workdir, lp, tri):
     """Run the deck and its post script; {figure: value} of both."""
-    # run.sp and run.log, the names of a deck bench's run
-    model_bench.bench_deck(workdir, "modulator", lp, tag="run")
+    # run.sp and run.log, the names of a deck bench's run; tri set after sources.inc's default
+    model_bench.bench_deck(workdir, "modulator", lp, tag="run",
+                           params={"tri": tri} if tri else None)
     if not (workdir / "modulator.txt").is_file():
         raise MeasError("ngspice wrote no modulator.txt; see run.log")
     post = subprocess.run([sys.executable, str(ROOT / "meas" / "post_modulator.py")], cwd=ROOT,
-                          env=os.environ | {"SIGNOFF_DIR": str(workdir)},
+                          env=os.environ | {"SIGNOFF_DIR": str(workdir), "SIGNOFF_TRI": str(tri)},
                           capture_output=True, text=True)
     (workdir / "post.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:
@@ -56,28 +58,31 @@ def transistors(workdir, lp):
     return figs
 
 
-def model_agreement(workdir, transistor):
+def model_agreement(workdir, transistor, tri):
     """dc_diff_pct and the model's own estimates, fast-mode parameters of this corner."""
     mdir = workdir / "model"
     mdir.mkdir(exist_ok=True)
     (mdir / ".spiceinit").write_text(model_bench.SPICEINIT)
     _, params = model_bench.derive(mdir, float(model_bench.env("SIGNOFF_TEMP")), ("fast",))
     exe = model_run.build(mdir / "model_obj")
-    model = model_dc.dc_estimates(exe, params["fast"], mdir)
+    model = model_dc.dc_estimates(exe, params["fast"], mdir, tri=tri)
     return {"model_err_pos_pct": model["err_pos_pct"], "model_err_neg_pct": model["err_neg_pct"],
             "dc_diff_pct": model_dc.dc_diff_pct(model, transistor)}
 
 
 def main():
+    if sys.argv[1:] not in ([], ["--tri"]):
+        raise MeasError(f"unknown arguments {sys.argv[1:]}: only --tri")
+    tri = int(sys.argv[1:] == ["--tri"])
     workdir = Path(model_bench.env("SIGNOFF_DIR"))
     lp = lp_value()
-    figs = transistors(workdir, lp)
+    figs = transistors(workdir, lp, tri)
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
     if lp == 0:
         try:
-            agree = model_agreement(workdir, figs)
+            agree = model_agreement(workdir, figs, tri)
         except (MeasError, OSError, subprocess.SubprocessError) as err:
             # no dc_diff_pct: its row fails as not measured, the figures above stand
             print(f"note: the model part did not run, so no dc_diff_pct: {err}")

@@ -7,9 +7,11 @@
 .include cells/integ2.spice
 .include cells/sdm.spice
 .include benches/sources.inc
-XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcmi vcmo ibias clk lp pd bit bitb vddt1 vddt2 sdm
+XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcmi vcmo ibias clk lp pd tri bit bitb zero vddt1 vddt2
++ sdm
 CBIT  bit  0 20f
 CBITB bitb 0 20f
+CZERO zero 0 20f
 
 * forced time points
 * Breakpoints every 0.2 ns from 1 to 7.4 ns after each rising CLK edge, where P1 rises and the

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------------------------
 # bitdensity.py  triangular-weighted bit density and its error
 # ----------------------------------------------------------------------------------------------
-"""Triangular-weighted bit density of a single-bit stream, and its error against ideal.
+"""Triangular-weighted bit density of a single-bit or three-level stream, and its error.
 
 The specification's estimate: bits b_k = +1/-1, triangle weights w_k = min(k+1, N-k) for
 k = 0..N-1, d = sum(w_k b_k) / sum(w_k). With full scale FS = +-0.8 V differential, an input of
@@ -51,11 +51,24 @@ def triangle(n):
     return np.minimum(k + 1, n - k).astype(float)
 
 
-def density(pm1):
-    """Triangular-weighted density of +1/-1 bits."""
+def levels(pm1, zero):
+    """Three-level y: 0 where ZERO is 1, else the +1/-1 bit; zero as 0/1 flags."""
     b = np.asarray(pm1, float)
-    if b.ndim != 1 or b.size == 0 or not np.all(np.isin(b, (-1.0, 1.0))):
-        raise MeasError("density needs a non-empty sequence of +1/-1 bits")
+    z = np.asarray(zero, float)
+    if b.shape != z.shape:
+        raise MeasError(f"{b.size} bits against {z.size} ZERO flags")
+    if not np.all(np.isin(z, (0.0, 1.0))):
+        raise MeasError("ZERO flags must be 0 or 1")
+    return np.where(z > 0, 0.0, b)
+
+
+def density(pm1, tri=False):
+    """Triangular-weighted density of +1/-1 bits, or of -1/0/+1 levels with tri."""
+    b = np.asarray(pm1, float)
+    allowed = (-1.0, 0.0, 1.0) if tri else (-1.0, 1.0)
+    if b.ndim != 1 or b.size == 0 or not np.all(np.isin(b, allowed)):
+        raise MeasError("density needs a non-empty sequence of "
+                        + ("-1/0/+1 levels" if tri else "+1/-1 bits"))
     w = triangle(b.size)
     return float(np.sum(w * b) / np.sum(w))
 

@@ -15,11 +15,12 @@ from meas.post_modulator import HALF, SKIP
 RST_FAST = 16       # clocks of RST after the PD release, fast mode (phase_gen)
 
 
-def dc_estimates(exe, params, workdir):
-    """{d_pos, d_neg, err_pct, err_pos_pct, err_neg_pct} of the model with these parameters."""
+def dc_estimates(exe, params, workdir, tri=0):
+    """{d_pos, d_neg, err_pct, err_pos_pct, err_neg_pct} of the model with these parameters;
+    tri = 1: three levels on the TRI record of the modulator bench."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    half, skip = HALF[0], SKIP[0]
+    half, skip = HALF[0, tri], SKIP[0, tri]
     pfile = model_run.write_params(workdir / "dc.params", params)
     u = model_run.FS_V / 2
     bits, _ = model_run.run(exe, pfile, workdir / "dc_bits.txt", 2 * half, dc=u, skip=0,

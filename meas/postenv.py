@@ -53,6 +53,20 @@ def lp():
     return int(value)
 
 
+def tri():
+    """The quantizer mode from SIGNOFF_TRI: 0 (one bit, also when unset) or 1 (three levels)."""
+    text = os.environ.get("SIGNOFF_TRI")
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise MeasError(f"SIGNOFF_TRI={text!r}: no such mode (0 one bit, 1 three levels)")
+    return int(value)
+
+
 def emit(figures):
     """Print {name: value} as `name = value` lines; a NaN or infinite figure is an error, found
     before anything is printed."""

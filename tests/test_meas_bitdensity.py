@@ -68,3 +68,23 @@ def test_errors_signed_and_worst_in_both_orders():
     assert e["err_pos_pct"] == pytest.approx(-0.1)
     assert e["err_neg_pct"] == pytest.approx(-0.3)
     assert e["err_pct"] == pytest.approx(0.3)
+
+
+def test_levels_and_tri_density():
+    from meas.bitdensity import levels
+    y = levels([1, -1, 1, -1], [0, 1, 1, 0])
+    assert list(y) == [1, 0, 0, -1]
+    # triangle weights 1 2 1: (1 + 0 + 1) / 4, against 1 with ZERO ignored
+    assert density(levels([1, 1, 1], [0, 1, 0]), tri=True) == pytest.approx(0.5)
+    with pytest.raises(MeasError):
+        density([0, 1, -1])                # zero is not a one-bit level
+    with pytest.raises(MeasError):
+        density([2, 1, -1], tri=True)
+
+
+def test_levels_reject_bad_flags():
+    from meas.bitdensity import levels
+    with pytest.raises(MeasError, match="against"):
+        levels([1, -1], [0])
+    with pytest.raises(MeasError, match="0 or 1"):
+        levels([1, -1], [0, 0.5])

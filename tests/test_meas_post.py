@@ -73,7 +73,7 @@ def test_modulator_low_power_record(tmp_path):
     rc, f, err = run("modulator", tmp_path, text, SIGNOFF_LP="1")
     assert rc == 0, err
     assert set(f) == {"power_mw", "iref_p_ua", "iref_n_ua", "wrong_decisions",
-                      "judged_decisions"}
+                      "judged_decisions", "zero_cycles"}
     # cycles 10..29 and 40..59: 30 cycles at 20 mW, 10 (cycles 50..59) at 3 mW
     assert f["power_mw"] == pytest.approx(15.75, abs=1e-3)
     assert f["iref_p_ua"] == pytest.approx(40.0, abs=1e-3)   # 30 at 50 uA, 10 at 10 uA
@@ -81,9 +81,37 @@ def test_modulator_low_power_record(tmp_path):
     assert f["wrong_decisions"] == 0                         # cycle 1 is in reset; 100 is beyond
 
 
-@pytest.mark.parametrize("col", [8, 9])
-def test_modulator_without_a_reference_current(tmp_path, col):
+@pytest.mark.parametrize("col", [8, 9, 10])
+def test_modulator_without_a_reference_current_or_zero(tmp_path, col):
     fails("modulator", tmp_path, drop_column(case("modulator"), col), "missing column")
+
+
+def test_modulator_tri_levels(tmp_path):
+    # TRI = 1: 150 cycles a half, density of y = ZERO ? 0 : +-1 over cycles 30..149, 180..299
+    y = np.where(mc.TRI_ZEROS > 0, 0.0, mc.TRI_SIGNS)
+    d_pos, d_neg = density(y[30:150], tri=True), density(y[180:300], tri=True)
+    rc, f, err = run("modulator", tmp_path, mc.modulator_tri_case(), SIGNOFF_TRI="1")
+    assert rc == 0, err
+    assert f["d_pos"] == pytest.approx(d_pos, rel=1e-6) and 0.49 < d_pos < 0.51
+    assert f["d_neg"] == pytest.approx(d_neg, rel=1e-6) and -0.51 < d_neg < -0.49
+    assert f["zero_cycles"] == mc.TRI_ZEROS.sum() > 50
+    # the same record read as one bit (ZERO ignored) would miss by far more
+    assert abs(density(mc.TRI_SIGNS[30:150]) - 0.5) > 0.1
+
+
+def test_modulator_one_bit_counts_zero(tmp_path):
+    zeros = np.zeros(700)
+    zeros[[60, 420]] = 1
+    text = mc.with_references((CASES / CASE["modulator"]).read_text(), zeros)
+    rc, f, err = run("modulator", tmp_path, text)
+    assert rc == 0, err
+    assert f["zero_cycles"] == 2
+    assert f["d_pos"] == pytest.approx(density(np.where(zeros > 0, 0, mc.MOD_BITS)[50:350],
+                                               tri=True), rel=1e-6)
+
+
+def test_modulator_bad_tri(tmp_path):
+    fails("modulator", tmp_path, case("modulator"), "SIGNOFF_TRI", SIGNOFF_TRI="2")
 
 
 def test_modulator_without_mode(tmp_path):

@@ -29,6 +29,21 @@ def ideal_loop(inputs):
     return np.array(out), np.array(states)
 
 
+def ideal_tri_loop(inputs, thr=0.25):
+    """(+1/-1 signs, 0/1 ZERO flags) of the same loop with a three-level quantizer: y = 0 while
+    |x2| <= thr, its sign otherwise; the sign of a zero decision is x2's."""
+    x1 = x2 = 0.0
+    signs, zeros = [], []
+    for u in inputs:
+        zero = abs(x2) <= thr
+        sign = 1.0 if x2 >= 0 else -1.0
+        y = 0.0 if zero else sign
+        x1, x2 = x1 + 0.5 * (u - y), x2 + 0.5 * (x1 - y)
+        signs.append(sign)
+        zeros.append(float(zero))
+    return np.array(signs), np.array(zeros)
+
+
 def ideal_bits(inputs):
     """+1/-1 bits of an ideal second-order modulator."""
     return ideal_loop(inputs)[0]
@@ -97,17 +112,34 @@ def _clocked_rows(bits, period, with_power):
     return rows
 
 
-def with_references(text):
-    """The modulator case with irefp and irefn appended, row by row as the clocked rows run
-    (the period's first row still holds the previous cycle). Added when a test reads the case,
-    so that the committed case files stay small."""
+def with_references(text, zeros=()):
+    """The modulator case with irefp, irefn and v(zero) appended, row by row as the clocked rows
+    run (the period's first row still holds the previous cycle); ZERO is high in the cycles
+    whose flag in zeros is 1. Added when a test reads the case, so that the committed case
+    files stay small."""
+    def zero(c):
+        return VDD if 0 <= c < len(zeros) and zeros[c] > 0 else 0.0
+
     lines = text.splitlines()
-    out = [lines[0] + " irefp irefn"]
+    out = [lines[0] + " irefp irefn v(zero)"]
     for i, line in enumerate(lines[1:]):
         c = i // 3 - K0
-        ref = modulator_references(c - 1 if i % 3 == 0 else c)
+        cyc = c - 1 if i % 3 == 0 else c
+        ref = modulator_references(cyc) + [zero(cyc)]
         out.append(line + " " + " ".join(f"{x:.9g}" for x in ref))
     return "\n".join(out) + "\n"
+
+
+# ---- modulator with TRI = 1: 150 cycles a half of the three-level loop, made when read
+TRI_INPUTS = [0.5] * 150 + [-0.5] * 150
+TRI_SIGNS, TRI_ZEROS = ideal_tri_loop(TRI_INPUTS)
+
+
+def modulator_tri_case():
+    names = ["time", "v(clk)", "v(pd)", "v(bit)", "ptot", "v(xdut.p1)", "v(xdut.rst)", "x2"]
+    lines = [" ".join(names)] + [" ".join(f"{x:.9g}" for x in row)
+                                 for row in _clocked_rows(TRI_SIGNS, T_FAST, True)]
+    return with_references("\n".join(lines) + "\n", TRI_ZEROS)
 
 
 def write_modulator():

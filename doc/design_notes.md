@@ -142,6 +142,26 @@ made them and whether they come from the schematic, an extracted layout or the m
   maximum time step of T/36 stays (no maximum gave more points, not fewer). The 122-cycle runs
   above (old phase_gen, eight cores busy) took 125 s at trtol = 3 and 106 s with the forced points
   at tt, 240 s with them at ff_cold.
+- **Why ff_cold costs twice the other corners** (K8). The whole modulator in fast mode, 42 cycles
+  (benches/modulator.sp with half = 20, extracted leaves, `rusage all`, one run each at once on
+  an idle machine) at six points of process, temperature and supply; Newton iterations per time
+  point, the table below.
+
+  | process, temperature, supply | time points | iterations a point | CPU s |
+  | --- | --- | --- | --- |
+  | tt, 27 C, 1.8 V | 12,782 | 3.6 | 48.9 |
+  | tt, -40 C, 1.98 V | 13,725 | 4.2 | 57.8 |
+  | ff, 27 C, 1.8 V | 12,661 | 3.7 | 47.9 |
+  | ff, 27 C, 1.98 V | 12,473 | 3.8 | 44.7 |
+  | ff, -40 C, 1.8 V | 14,898 | 6.0 | 75.5 |
+  | ff, -40 C, 1.98 V (ff_cold) | 15,589 | 6.8 | 92.9 |
+
+  The cost is fast devices at -40 C, in Newton iterations more than in time points (+22 %).
+  It is not a floating node (rshunt = 1e12 and gmin = 1e-11 left it within 3 %), nor the solver
+  (the sparse solver took 121 s, the gear method 92 s with 23 % more points), nor the quantizer or
+  phase_gen alone (their block benches at ff_cold within 16 % of tt), nor the first integrator
+  with settled phases (int1_settle +16 %). The run stays as it is; the three-level runs are paid
+  for with a shorter record instead (150 cycles a half, section "Three-level mode").
 
 ## OTA and cmfb
 
