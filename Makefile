@@ -14,7 +14,7 @@
 #   make layout | drc | lvs | pex CORNER=...                    the drawn first integrator
 #   make leaves                                                 its leaves extracted, fingers merged
 #   make crossings                                              block benches at the crossings
-#   make dcsweep CORNER=...                                     modulator at seven DC levels
+#   make dcsweep CORNER=... [TRI=1] [VICM=0.8]                  modulator at seven DC levels
 #   make refsweep [CORNER=ss_hot]                               extracted int1 against reference source
 #   make test                                                   the measurement tests (pytest)
 #   make check                                                  the tests, then signoff run on
@@ -109,11 +109,15 @@ crossings:
 	    --schematic -j 2 --out build/sim/crossings-$$c-low > build/sim/crossings-$$c-low.log 2>&1; \
 	done; grep -hE "^row|rror" build/sim/crossings-*.log
 
-dcsweep: check-corner
+# TRI=1 and VICM (input common mode, V) as the deck's parameters
+VICM ?= 0.9
+DCSWEEP = build/sim/dcsweep-$(CORNER)-tri$(TRI)-vicm$(VICM)
+
+dcsweep: check-corner check-tri
 	@mkdir -p build/sim
-	signoff sim $(CROSS) dcsweep --corner $(CORNER) --at lp=0 --at level=$(LEVELS) -j 7 --schematic \
-	  --out build/sim/dcsweep-$(CORNER) | tee build/sim/dcsweep-$(CORNER).log
-	@$(PYTHON) meas/dc_table.py build/sim/dcsweep-$(CORNER).log
+	signoff sim $(CROSS) dcsweep --corner $(CORNER) --at lp=0 --at tri=$(TRI) --at vicm=$(VICM) \
+	  --at level=$(LEVELS) -j 7 --schematic --out $(DCSWEEP) | tee $(DCSWEEP).log
+	@$(PYTHON) meas/dc_table.py $(DCSWEEP).log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -126,6 +126,18 @@ def test_offset_ideal(tmp_path, lp):
     assert 6 < f["vos_mv"] < 10                                # 8 mV input, right sign
 
 
+def test_dcsweep_tri(tmp_path):
+    rows = mc.dcsweep_rows(mc.DC_TRI_SIGNS, mc.DC_TRI_ZEROS)
+    names = "time v(clk) v(pd) v(bit) v(lvl) v(zero)"
+    text = "\n".join([names] + [" ".join(f"{x:.9g}" for x in r) for r in rows]) + "\n"
+    rc, f, err = run("dcsweep", tmp_path, text, SIGNOFF_TRI="1")
+    assert rc == 0, err
+    y = np.where(mc.DC_TRI_ZEROS > 0, 0.0, mc.DC_TRI_SIGNS)
+    d = density(y[50:350], tri=True)
+    assert f["density"] == pytest.approx(d, abs=2e-6) and -0.26 < d < -0.24
+    assert f["zero_cycles"] == mc.DC_TRI_ZEROS.sum() > 50
+
+
 def test_dcsweep_ideal(tmp_path):
     rc, f, err = run("dcsweep", tmp_path, case("dcsweep"))
     assert rc == 0, err

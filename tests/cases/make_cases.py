@@ -153,15 +153,26 @@ def write_offset():
            _clocked_rows(OFFSET_BITS, T_LOW, False))
 
 
-# ---- dcsweep: 350 cycles of the ideal loop at -FS/4, the level in a column of its own
+# ---- dcsweep: 350 cycles of the ideal loop at -FS/4, the level and ZERO in columns of their own
 DC_LEVEL = -0.25
 DC_BITS = ideal_bits([DC_LEVEL] * 350)
+DC_TRI_SIGNS, DC_TRI_ZEROS = ideal_tri_loop([DC_LEVEL] * 350)
+
+
+def dcsweep_rows(signs, zeros=()):
+    """The dcsweep record: the clocked rows with the level and ZERO (high where zeros is 1)."""
+    rows = _clocked_rows(signs, T_FAST, False)
+    out = []
+    for i, row in enumerate(rows):
+        c = i // 3 - K0
+        cyc = c - 1 if i % 3 == 0 else c
+        out.append(row + [DC_LEVEL, VDD if 0 <= cyc < len(zeros) and zeros[cyc] > 0 else 0.0])
+    return out
 
 
 def write_dcsweep():
-    rows = _clocked_rows(DC_BITS, T_FAST, False)
-    _write("dcsweep_ideal.txt", ["time", "v(clk)", "v(pd)", "v(bit)", "v(lvl)"],
-           [row + [DC_LEVEL] for row in rows])
+    _write("dcsweep_ideal.txt", ["time", "v(clk)", "v(pd)", "v(bit)", "v(lvl)", "v(zero)"],
+           dcsweep_rows(DC_BITS))
 
 
 # ---- wake: eight rows a period; CLK low for rows 0..3, high for 4..7, so it rises at
