@@ -29,13 +29,16 @@ TONES = {
 # parameter names, in the order written
 PARAMS = ["vref", "a1", "a2", "b2", "a0_1_db", "a0_2_db", "beta_1", "beta_2", "tau_1_ns",
           "tau_2_ns", "sr_1_vus", "sr_2_vus", "swing_1", "swing_2", "t_settle_ns", "noise_1_uv",
-          "noise_2_uv", "vos_mv", "q_offset_mv", "q_hyst_mv", "seed"]
+          "noise_2_uv", "vos_mv", "q_offset_mv", "q_hyst_mv", "q_thr_p_mv", "q_thr_n_mv", "seed"]
 
-# the ideal loop: infinite gain, full settling, no clipping, noise or offset
+# the ideal loop: infinite gain, full settling, no clipping, noise or offset; in TRI = 1 the
+# thresholds at +-vref/16 (the architecture's nominal, x2 = w/8 against the error-feedback form)
+THR_NOM_MV = 1e3 * FS_V / 16
 IDEAL = {"vref": FS_V, "a1": 0.25, "a2": 0.5, "b2": 0.25, "a0_1_db": 300, "a0_2_db": 300,
          "beta_1": 0.8, "beta_2": 1 / 1.75, "tau_1_ns": 0, "tau_2_ns": 0, "sr_1_vus": 1e9,
          "sr_2_vus": 1e9, "swing_1": 1e3, "swing_2": 1e3, "t_settle_ns": 33.5, "noise_1_uv": 0,
-         "noise_2_uv": 0, "vos_mv": 0, "q_offset_mv": 0, "q_hyst_mv": 0, "seed": 1}
+         "noise_2_uv": 0, "vos_mv": 0, "q_offset_mv": 0, "q_hyst_mv": 0, "q_thr_p_mv": THR_NOM_MV,
+         "q_thr_n_mv": THR_NOM_MV, "seed": 1}
 
 
 def with_value(params_file, name, value, path):
@@ -82,14 +85,16 @@ def write_params(path, params):
 
 
 def run(exe, params_file, out, n, amp=0.0, dc=0.0, tone_bin=0, nfft=None, skip=SKIP, hold=0,
-        step=None):
-    """Run the model: u = dc + amp sin(2 pi tone_bin k / nfft); n bits after `skip` clocks; pd
-    held for the first `hold` clocks; step = (clock, dc from then on).
-    Returns (+1/-1 bits, the runner's printed figures)."""
+        step=None, tri=0):
+    """Run the model: u = dc + amp sin(2 pi tone_bin k / nfft); n levels after `skip` clocks; pd
+    held for the first `hold` clocks; step = (clock, dc from then on); tri = 1: three levels.
+    Returns (the levels +1/-1, or +1/0/-1, the runner's printed figures)."""
+    if tri not in (0, 1):
+        raise MeasError(f"tri is {tri!r}, not 0 or 1")
     nfft = n if nfft is None else nfft
     cmd = [str(exe), f"+params={params_file}", f"+out={out}", f"+n={n}", f"+skip={skip}",
            f"+amp={amp:.12g}", f"+dc={dc:.12g}", f"+bin={tone_bin}", f"+nfft={nfft}",
-           f"+hold={hold}"]
+           f"+hold={hold}", f"+tri={tri}"]
     if step is not None:
         cmd += [f"+nstep={step[0]}", f"+dc2={step[1]:.12g}"]
     r = subprocess.run(cmd, capture_output=True, text=True)
@@ -102,18 +107,21 @@ def run(exe, params_file, out, n, amp=0.0, dc=0.0, tone_bin=0, nfft=None, skip=S
             figs[parts[0].strip()] = float(parts[1])
     bits = read_bits(out)
     if bits.size != n:
-        raise MeasError(f"model wrote {bits.size} bits, not {n}")
+        raise MeasError(f"model wrote {bits.size} levels, not {n}")
+    if not tri and np.any(bits == 0):
+        raise MeasError("the model wrote a zero level with TRI = 0")
     return bits, figs
 
 
-def sweep(exe, params_file, workdir, tone_bin, n, amps=None):
+def sweep(exe, params_file, workdir, tone_bin, n, amps=None, tri=0):
     """SNDR at each amplitude (dBFS) of the grid; returns [(dbfs, sndr_db, figures)]."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     rows = []
     for a in (amplitudes_dbfs() if amps is None else amps):
         out = workdir / f"bits_{tone_bin}_{a:+.1f}.txt"
-        bits, figs = run(exe, params_file, out, n, amp=FS_V * 10 ** (a / 20), tone_bin=tone_bin)
+        bits, figs = run(exe, params_file, out, n, amp=FS_V * 10 ** (a / 20), tone_bin=tone_bin,
+                         tri=tri)
         rows.append((a, sndr(bits, tone_bin, OSR)["sndr_db"], figs))
     return rows
 

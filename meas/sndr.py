@@ -21,7 +21,8 @@ BH4 = (0.35875, 0.48829, 0.14128, 0.01168)
 
 
 def read_bits(path):
-    """+1/-1 bits from a file of 0/1 characters (whitespace ignored)."""
+    """Levels from a file of characters 1 (+1), 0 (-1) and z (0, the three-level mode's zero);
+    whitespace ignored."""
     p = Path(path)
     if not p.is_file():
         raise MeasError(f"no bitstream file {p}")
@@ -29,11 +30,11 @@ def read_bits(path):
     raw = raw[~np.isin(raw, (ord(" "), ord("\n"), ord("\r"), ord("\t")))]
     if raw.size == 0:
         raise MeasError(f"bitstream file {p} is empty")
-    bad = ~np.isin(raw, (ord("0"), ord("1")))
+    bad = ~np.isin(raw, (ord("0"), ord("1"), ord("z")))
     if np.any(bad):
         k = int(np.flatnonzero(bad)[0])
-        raise MeasError(f"bitstream file {p}: character {k} is {chr(raw[k])!r}, not 0 or 1")
-    return 2.0 * (raw == ord("1")) - 1.0
+        raise MeasError(f"bitstream file {p}: character {k} is {chr(raw[k])!r}, not 0, 1 or z")
+    return 2.0 * (raw == ord("1")) - 1.0 + (raw == ord("z"))
 
 
 def window(n):

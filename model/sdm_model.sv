@@ -2,7 +2,9 @@
 // sdm_model.sv  loop of the sdm, one clock one step
 // ----------------------------------------------------------------------------------------------
 // Both integrators invert, as built (cells/integ1.spice, integ2.spice):
-//   v[n]    = +vref if x2[n] (+ offset, hysteresis) > 0, else -vref        (BIT = 1: v = +vref)
+//   y[n]    = sgn(x2[n])                                     TRI = 0  (+ offset, hysteresis)
+//   y[n]    = +1 if x2[n] > Tp, -1 if x2[n] < -Tn, else 0    TRI = 1  (the same, each latch)
+//   v[n]    = vref y[n];  BIT = (y > 0), ZERO = (y == 0): the zero state gives no DAC charge
 //   x1[n+1] = p1 x1[n] - g1 a1 (u[n] + e1[n] - v[n])
 //   x2[n+1] = p2 x2[n] - g2 (a2 x1[n] + b2 v[n] + e2[n])
 // each step then settled (slew, then e^(-t/tau)) and clipped. Finite gain (design review F8):
@@ -10,14 +12,17 @@
 //   beta = Ci/(Ci + sum Cs + cp);  with cp = 0 this is p = (1 + 1/A0)/(1 + (1 + sum Cs/Ci)/A0).
 // Noise e1, e2: seeded Gaussian, per clock, referred to each integrator's input. The sigmas are
 // estimates from kT/C and from the OTA's .noise with flicker (benches/model_bench.py).
+// TRI is read while pd is high only, as the chip's pin.
 // Parameters: +params=FILE, lines `name = value`, read at time 0; anything missing stops the run.
 `timescale 1ns / 1ps
 
 module sdm_model (
   input  logic clk,
   input  logic pd,
+  input  logic tri_i,                  // TRI: three levels
   input  real  u,
   output logic bit_o,
+  output logic zero_o,
   output real  x1,
   output real  x2
 );
@@ -34,17 +39,18 @@ module sdm_model (
   real noise_1_uv, noise_2_uv;        // rms per clock at int1's input and int2's input
   real vos_mv;                        // input-referred offset
   real q_offset_mv, q_hyst_mv;        // comparator, at int2's output
+  real q_thr_p_mv, q_thr_n_mv;        // TRI = 1 thresholds Tp, Tn (magnitudes), at int2's output
   real seed_r;                        // noise seed
 
   // ---- derived
   real p1, g1, p2, g2;
   longint unsigned rng;
 
-  localparam int NPAR = 21;
+  localparam int NPAR = 23;
   string names [NPAR] = '{"vref", "a1", "a2", "b2", "a0_1_db", "a0_2_db", "beta_1", "beta_2",
                           "tau_1_ns", "tau_2_ns", "sr_1_vus", "sr_2_vus", "swing_1", "swing_2",
                           "t_settle_ns", "noise_1_uv", "noise_2_uv", "vos_mv", "q_offset_mv",
-                          "q_hyst_mv", "seed"};
+                          "q_hyst_mv", "q_thr_p_mv", "q_thr_n_mv", "seed"};
   real par [string];
 
   // ---- parameter file
@@ -148,35 +154,50 @@ module sdm_model (
     noise_1_uv  = par["noise_1_uv"];   noise_2_uv = par["noise_2_uv"];
     vos_mv      = par["vos_mv"];
     q_offset_mv = par["q_offset_mv"];  q_hyst_mv  = par["q_hyst_mv"];
+    q_thr_p_mv  = par["q_thr_p_mv"];   q_thr_n_mv = par["q_thr_n_mv"];
     seed_r      = par["seed"];
     if (beta_1 <= 0.0 || beta_2 <= 0.0) $fatal(1, "sdm_model: beta must be positive");
     if (sr_1_vus <= 0.0 || sr_2_vus <= 0.0) $fatal(1, "sdm_model: slew rate must be positive");
+    if (q_thr_p_mv + q_thr_n_mv <= q_hyst_mv)
+      $fatal(1, "sdm_model: thresholds Tp = %g mV, -Tn = %g mV leave no zero level",
+             q_thr_p_mv, -q_thr_n_mv);
     p1  = pole(a0_1_db, beta_1, 1.0 / beta_1 - 1.0 - a1);            // cp/Ci from beta
     g1  = gain(a0_1_db, beta_1);
     p2  = pole(a0_2_db, beta_2, 1.0 / beta_2 - 1.0 - (a2 + b2));
     g2  = gain(a0_2_db, beta_2);
     rng = 64'h9E3779B97F4A7C15 ^ longint'(seed_r);
-    x1 = 0.0; x2 = 0.0; bit_o = 1'b0;
+    x1 = 0.0; x2 = 0.0;
   end
 
   // ---- one clock: decide on the held x2, then both integrators in p2
-  real v, e1, e2, d1, d2, th;
+  int  y;                                                               // level, -1 / 0 / +1
+  bit  tri_q;                                                           // TRI as read under pd
+  real v, e1, e2, d1, d2, h, xq;
+
+  assign bit_o  = (y > 0);
+  assign zero_o = (y == 0);
+
+  initial y = -1;
 
   always @(posedge clk) begin
     if (pd) begin
       x1    <= 0.0;
       x2    <= 0.0;
-      bit_o <= 1'b0;
+      y      = -1;
+      tri_q <= tri_i;
     end else begin
-      th  = bit_o ? -0.5e-3 * q_hyst_mv : 0.5e-3 * q_hyst_mv;           // hysteresis
-      v   = (x2 + 1e-3 * q_offset_mv > th) ? vref : -vref;
+      h   = 0.5e-3 * q_hyst_mv;                                          // each latch's memory
+      xq  = x2 + 1e-3 * q_offset_mv;
+      if (!tri_q) y = (xq > (y > 0 ? -h : h)) ? 1 : -1;
+      else        y = (xq >  1e-3 * q_thr_p_mv - (y > 0 ? h : -h)) ?  1 :
+                      (xq < -1e-3 * q_thr_n_mv + (y < 0 ? h : -h)) ? -1 : 0;
+      v   = vref * y;
       e1  = 1e-3 * vos_mv + 1e-6 * noise_1_uv * gauss();                 // offset, kT/C, OTA1
       e2  = 1e-6 * noise_2_uv * gauss();                                 // kT/C, OTA2
       d1  = p1 * x1 - g1 * a1 * (u + e1 - v) - x1;                        // int1 step
       d2  = p2 * x2 - g2 * (a2 * x1 + b2 * v + e2) - x2;                  // int2 step
-      bit_o <= (v > 0.0);
-      x1    <= clip(x1 + settle(d1, tau_1_ns, 1e-3 * sr_1_vus, t_settle_ns), swing_1);
-      x2    <= clip(x2 + settle(d2, tau_2_ns, 1e-3 * sr_2_vus, t_settle_ns), swing_2);
+      x1 <= clip(x1 + settle(d1, tau_1_ns, 1e-3 * sr_1_vus, t_settle_ns), swing_1);
+      x2 <= clip(x2 + settle(d2, tau_2_ns, 1e-3 * sr_2_vus, t_settle_ns), swing_2);
     end
   end
 

@@ -57,7 +57,13 @@ def test_read_bits(tmp_path):
     assert np.array_equal(read_bits(f), [-1, 1, 1, -1, 1, -1])
 
 
-@pytest.mark.parametrize("text", ["0120\n", "", "\n", "01x"])
+def test_read_levels(tmp_path):
+    f = tmp_path / "b.txt"
+    f.write_text("1z0\nz1\n")
+    assert np.array_equal(read_bits(f), [1, 0, -1, 0, 1])
+
+
+@pytest.mark.parametrize("text", ["0120\n", "", "\n", "01x", "1Z0"])
 def test_read_bits_garbled(tmp_path, text):
     f = tmp_path / "b.txt"
     f.write_text(text)

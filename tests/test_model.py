@@ -142,3 +142,86 @@ def test_write_params_refuses_missing_and_nan(tmp_path):
         model_run.write_params(tmp_path / "x", p)
     with pytest.raises(MeasError, match="a1 is nan"):
         model_run.write_params(tmp_path / "x", dict(model_run.IDEAL, a1=math.nan))
+
+
+# ---- TRI = 1: three levels (architecture, "Three-level mode")
+def three_level_equations(inputs, thr_p, thr_n, vref=0.8, a1=0.25, a2=0.5, b2=0.25):
+    """+1/0/-1 levels of the ideal inverting loop with thresholds +thr_p, -thr_n (V) at x2."""
+    x1 = x2 = 0.0
+    out = []
+    for u in inputs:
+        y = 1 if x2 > thr_p else (-1 if x2 < -thr_n else 0)
+        v = vref * y
+        x1, x2 = x1 - a1 * (u - v), x2 - (a2 * x1 + b2 * v)
+        out.append(y)
+    return np.array(out, float)
+
+
+def test_tri_against_equations(exe, tmp_path):
+    """Unequal thresholds (60 mV, -40 mV): the model's levels are the equations' level for level,
+    so a swapped threshold, sign or level shows."""
+    n, amp, b, nfft = 3000, 0.4, 7, 3000
+    pfile = params_file(tmp_path / "p.params", q_thr_p_mv=60, q_thr_n_mv=40)
+    levels, figs = model_run.run(exe, pfile, tmp_path / "tri.txt", n, amp=amp, tone_bin=b,
+                                 nfft=nfft, skip=0, tri=1)
+    u = amp * np.sin(2 * np.pi * b * np.arange(n) / nfft)
+    ref = three_level_equations(u, 0.060, 0.040)
+    swapped = three_level_equations(u, 0.040, 0.060)
+    assert np.array_equal(levels, ref)
+    assert not np.array_equal(levels, swapped)
+    assert figs["zeros"] == np.sum(ref == 0) > n / 5
+    assert figs["ones"] == np.sum(ref == 1)
+
+
+def test_tri_zero_state_gives_no_charge(exe, tmp_path):
+    """u = 0 with the thresholds far out: the loop never leaves zero, no DAC charge moves x2."""
+    pfile = params_file(tmp_path / "p.params", q_thr_p_mv=100, q_thr_n_mv=100)
+    levels, figs = model_run.run(exe, pfile, tmp_path / "z.txt", 500, skip=0, tri=1)
+    assert np.all(levels == 0)
+    assert figs["x1_max"] == 0 and figs["x2_max"] == 0
+
+
+def test_tri_0_has_no_zero_level(exe, tmp_path):
+    pfile = params_file(tmp_path / "p.params")
+    levels, figs = model_run.run(exe, pfile, tmp_path / "b.txt", 2000, amp=0.4, tone_bin=7,
+                                 nfft=2000, skip=0)
+    assert set(np.unique(levels)) == {-1.0, 1.0}
+    assert figs["zeros"] == 0
+
+
+def test_tri_ideal_ceiling(exe, tmp_path):
+    """The ideal three-level loop at the bench's tone and grid: about 86 dB (the architecture's
+    86.3 dB on a 0.25 dB grid), some 9 dB over the one-bit loop."""
+    pfile = params_file(tmp_path / "ideal.params")
+    t = model_run.TONES["fast"]
+    tri = model_run.peak(model_run.sweep(exe, pfile, tmp_path / "t", t["bin"], t["n"], tri=1))[0]
+    one = model_run.peak(model_run.sweep(exe, pfile, tmp_path / "o", t["bin"], t["n"]))[0]
+    print(f"ideal peak SNDR: TRI = 1 {tri:.2f} dB, TRI = 0 {one:.2f} dB")
+    assert 84.5 < tri < 87.5
+    assert tri - one > 6
+
+
+def test_tri_argument_checked(exe, tmp_path):
+    """+tri outside 0/1 stops the runner, and model_run refuses it first."""
+    pfile = params_file(tmp_path / "p.params")
+    r = subprocess.run([str(exe), f"+params={pfile}", f"+out={tmp_path / 'b.txt'}", "+n=10",
+                        "+skip=0", "+amp=0", "+dc=0", "+bin=0", "+nfft=10", "+tri=2"],
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "is not 0 or 1" in r.stdout + r.stderr
+    with pytest.raises(MeasError, match="not 0 or 1"):
+        model_run.run(exe, pfile, tmp_path / "b.txt", 10, tri=2)
+
+
+@pytest.mark.parametrize("name", ["q_thr_p_mv", "q_thr_n_mv"])
+def test_params_missing_threshold(exe, tmp_path, name):
+    text = "".join(line for line in ideal_text().splitlines(True) if not line.startswith(name))
+    r = run_raw(exe, tmp_path, text)
+    assert r.returncode != 0
+    assert f"parameter {name} missing" in r.stdout + r.stderr
+
+
+def test_params_thresholds_without_zero_level(exe, tmp_path):
+    r = run_raw(exe, tmp_path, ideal_text(q_thr_p_mv=20, q_thr_n_mv=-20))
+    assert r.returncode != 0
+    assert "leave no zero level" in r.stdout + r.stderr
