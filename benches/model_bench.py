@@ -9,8 +9,10 @@ Runs in $SIGNOFF_DIR, each deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   otaN_noise_MODE.sp   .noise of the OTA in its p2 network (sparse solver, not KLU)
   otaN_noise_MODE_swing.sp  the OTA in ideal unity feedback, ramped past its limits: the swing
   quantizer_tb         benches/quantizer_tb.sp: decision time, and sign_ok at +-1 mV
-then the model (Verilator) at one tone per mode over -6..-2 dBFS. Prints every parameter as
-`name = value`, sndr_fast_db and sndr_low_db; exits 1 on any failed run or unread figure.
+  quantizer_tri_tb     benches/quantizer_tri_tb.sp (TRI = 1): the thresholds thr_p_mv, thr_n_mv
+then the model (Verilator) at one tone per mode over -6..-2 dBFS, with TRI = 0 and TRI = 1.
+Prints every parameter as `name = value`, sndr_fast_db, sndr_low_db, sndr_tri_fast_db and
+sndr_tri_low_db; exits 1 on any failed run or unread figure.
 Run: python3 benches/model_bench.py (signoff sets SIGNOFF_DIR, _HEADER, _NETLIST, _TEMP).
 """
 import math
@@ -54,10 +56,12 @@ def env(name):
     return v
 
 
-def deck_head(title, lp=None):
+def deck_head(title, lp=None, tri=None):
     lines = [title, f".include {env('SIGNOFF_HEADER')}"]
     if lp is not None:
         lines.append(f".param lp={lp}")
+    if tri is not None:
+        lines.append(f".param tri={tri}")
     lines.append(f".include {env('SIGNOFF_NETLIST')}")
     return "\n".join(lines) + "\n"
 
@@ -159,12 +163,45 @@ echo "cc_pf = $&cc_pf"
 
 
 # ---- existing benches -------------------------------------------------------------------------
-def bench_deck(workdir, bench, lp=None, tag=None):
-    """benches/BENCH.sp with the header, lp and the netlist in front, includes made absolute."""
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+def bench_deck(workdir, bench, lp=None, tag=None, tri=None):
+    """benches/BENCH.sp with the header, lp, tri and the netlist in front, includes made
+    absolute."""
+    deck = ROOT / "benches" / f"{bench}.sp"
+    if not deck.is_file():
+        raise MeasError(f"no bench deck {deck}")
+    lines = deck.read_text().splitlines()
     body = "\n".join(lines[1:])
     body = re.sub(r"^(\.include\s+)benches/", rf"\g<1>{ROOT}/benches/", body, flags=re.M)
-    return ngspice(workdir, tag or bench, deck_head(lines[0], lp) + body + "\n")
+    return ngspice(workdir, tag or bench, deck_head(lines[0], lp, tri) + body + "\n")
+
+
+# ---- quantizer thresholds in TRI = 1 ----------------------------------------------------------
+THR_RANGE_MV = (5.0, 200.0)   # a threshold outside is no reading of the ratio network
+
+
+def read_thresholds(text):
+    """(thr_p_mv, thr_n_mv) from a quantizer_tri_tb log: one line of each, a finite number in
+    THR_RANGE_MV. Both are magnitudes: the levels switch at x2 = +thr_p and x2 = -thr_n."""
+    out = {}
+    for name in ("thr_p_mv", "thr_n_mv"):
+        lines = [ln for ln in text.splitlines() if re.match(rf"^\s*{name}\s*=", ln)]
+        if len(lines) != 1:
+            raise MeasError(f"quantizer_tri_tb printed {len(lines)} {name} lines, not one")
+        m = re.match(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", lines[0])
+        if not m or not math.isfinite(float(m.group(1))):
+            raise MeasError(f"quantizer_tri_tb: unreadable {lines[0].strip()!r}")
+        v = float(m.group(1))
+        if not THR_RANGE_MV[0] <= v <= THR_RANGE_MV[1]:
+            raise MeasError(f"quantizer_tri_tb: {name} = {v:g}, not a magnitude within "
+                            f"{THR_RANGE_MV[0]:g}-{THR_RANGE_MV[1]:g} mV")
+        out[name] = v
+    return out["thr_p_mv"], out["thr_n_mv"]
+
+
+def thresholds(workdir):
+    """The quantizer's TRI = 1 thresholds at this corner, from benches/quantizer_tri_tb.sp."""
+    bench_deck(workdir, "quantizer_tri_tb", tri=1)
+    return read_thresholds((workdir / "quantizer_tri_tb.log").read_text(errors="replace"))
 
 
 # ---- OTA noise and swing ----------------------------------------------------------------------
@@ -322,6 +359,8 @@ def derive(workdir, temp_c, modes=tuple(MODES)):
         raise MeasError("quantizer_tb: a 1 mV decision went wrong, the hysteresis is unknown")
     out.update(q_tdec_ns=need(q, "tdec_ns", "quantizer_tb"), q_hyst_mv=Q_HYST_MV,
                q_offset_mv=Q_OFFSET_MV, vos_mv=VOS_MV)
+    thr_p, thr_n = thresholds(workdir)
+    out.update(q_thr_p_mv=thr_p, q_thr_n_mv=thr_n)
 
     for mode, lp in MODES.items():
         if mode not in modes:
@@ -329,7 +368,7 @@ def derive(workdir, temp_c, modes=tuple(MODES)):
         fs = model_run.TONES[mode]["fs"]
         p = {"vref": model_run.FS_V, "a1": a1, "a2": a2, "b2": b2, "beta_1": beta1,
              "beta_2": beta2, "vos_mv": VOS_MV, "q_offset_mv": Q_OFFSET_MV,
-             "q_hyst_mv": Q_HYST_MV, "seed": SEED,
+             "q_hyst_mv": Q_HYST_MV, "q_thr_p_mv": thr_p, "q_thr_n_mv": thr_n, "seed": SEED,
              "t_settle_ns": 1e9 / (2 * fs) - T_NONOVL_NS}
         for k in (1, 2):
             ac = bench_deck(workdir, f"ota{k}_ac", lp, f"ota{k}_ac_{mode}")
@@ -338,9 +377,13 @@ def derive(workdir, temp_c, modes=tuple(MODES)):
             itail = need(ac, "itail_ua", f"ota{k}_ac")
             ns = ota_noise_swing(workdir, k, mode, lp, fs)
             sr = 2 * itail / c["cc_pf"]                                   # V/us, differential
-            ota_var = ns["s_white"] * math.pi / 2 * ugf * 1e6 + ns["p_flick"] * model_run.OSR
+            white_var = ns["s_white"] * math.pi / 2 * ugf * 1e6       # per clock
+            flick_var = ns["p_flick"] * model_run.OSR                 # in band, per clock
+            ota_var = white_var + flick_var
             if k == 1:
                 noise = math.sqrt(ktc1 + ota_var)
+                out.update({f"noise_1_white_{mode}_uv": 1e6 * math.sqrt(white_var),
+                            f"noise_1_flicker_{mode}_uv": 1e6 * math.sqrt(flick_var)})
             else:
                 noise = math.sqrt(ktc2 + (a2 + b2) ** 2 * ota_var)
             p.update({f"a0_{k}_db": a0, f"tau_{k}_ns": 1e3 / (2 * math.pi * ugf),
@@ -370,15 +413,16 @@ def main():
     for mode, p in params.items():
         pfile = model_run.write_params(workdir / f"{mode}.params", p)
         t = model_run.TONES[mode]
-        rows = model_run.sweep(exe, pfile, workdir / f"bits_{mode}", t["bin"], t["n"])
-        with open(workdir / f"sweep_{mode}.txt", "w") as fh:
-            for a, s, _ in rows:
-                fh.write(f"{a:.1f} {s:.3f}\n")
-        best, at = model_run.peak(rows)
-        x1 = max(r[2].get("x1_max", math.nan) for r in rows)
-        x2 = max(r[2].get("x2_max", math.nan) for r in rows)
-        figures.update({f"sndr_{mode}_db": best, f"peak_{mode}_dbfs": at,
-                        f"x1_max_{mode}_v": x1, f"x2_max_{mode}_v": x2})
+        for tri, tag in ((0, mode), (1, f"tri_{mode}")):
+            rows = model_run.sweep(exe, pfile, workdir / f"bits_{tag}", t["bin"], t["n"], tri=tri)
+            with open(workdir / f"sweep_{tag}.txt", "w") as fh:
+                for a, s, _ in rows:
+                    fh.write(f"{a:.1f} {s:.3f}\n")
+            best, at = model_run.peak(rows)
+            x1 = max(r[2].get("x1_max", math.nan) for r in rows)
+            x2 = max(r[2].get("x2_max", math.nan) for r in rows)
+            figures.update({f"sndr_{tag}_db": best, f"peak_{tag}_dbfs": at,
+                            f"x1_max_{tag}_v": x1, f"x2_max_{tag}_v": x2})
     figures["cpu_s"] = model_run.cpu_seconds()
     for name, value in figures.items():
         if not math.isfinite(value):
