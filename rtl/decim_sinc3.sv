@@ -11,14 +11,15 @@ module decim_sinc3 #(
   input  logic         CLK,
   input  logic         PD,                              // active high, synchronous
   input  logic         BIT,                             // 1 -> +1, 0 -> -1
-  output logic [W-1:0] DOUT,                            // two's complement, +R^3 at constant +1
+  input  logic         ZERO,                            // 1 -> 0, BIT ignored
+  output logic [W-1:0] DOUT,                            // two's complement, ±R^3 at constant ±1
   output logic         STB,                             // one clock with each new DOUT
   output logic         VALID                            // from the third output on, held
 );
 
   localparam int CW = $clog2(R);
 
-  logic [W-1:0]  x;                                     // input as ±1
+  logic [W-1:0]  x;                                     // input as ±1 or 0
   logic [W-1:0]  i1, i2, i3;                            // integrators at fs
   logic [W-1:0]  d1, d2, d3;                            // comb delays at fs/R
   logic [W-1:0]  c1, c2, c3;                            // comb outputs
@@ -26,7 +27,7 @@ module decim_sinc3 #(
   logic          tick;                                  // one clock after the phase wraps
   logic [1:0]    nout;                                  // outputs since PD, saturating at 2
 
-  assign x  = BIT ? W'(1) : {W{1'b1}};
+  assign x  = ZERO ? '0 : (BIT ? W'(1) : {W{1'b1}});
   assign c1 = i3 - d1;
   assign c2 = c1 - d2;
   assign c3 = c2 - d3;

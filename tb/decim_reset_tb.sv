@@ -11,7 +11,7 @@ module decim_reset_tb;
   localparam int  CYCLES = 6 * R;                       // after release: six outputs
   localparam real TCLK   = 1000.0 / 14.08;              // ns, fast mode
 
-  logic         clk = 1'b0, pd = 1'b1, bit_i = 1'b0;
+  logic         clk = 1'b0, pd = 1'b1, bit_i = 1'b0, zero_i = 1'b0;
   logic [W-1:0] dout;
   logic         stb, valid;
   logic [15:0]  lfsr = 16'hACE1;                        // fixed seed
@@ -20,12 +20,14 @@ module decim_reset_tb;
 
   always #(TCLK / 2.0) clk = ~clk;
 
-  decim_sinc3 dut (.CLK(clk), .PD(pd), .BIT(bit_i), .DOUT(dout), .STB(stb), .VALID(valid));
+  decim_sinc3 dut (.CLK(clk), .PD(pd), .BIT(bit_i), .ZERO(zero_i), .DOUT(dout), .STB(stb),
+                   .VALID(valid));
 
-  // BIT toggles through PD, then follows an LFSR
+  // BIT and ZERO toggle through PD, then follow an LFSR
   always @(negedge clk) begin
-    lfsr  <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-    bit_i <= pd ? ~bit_i : lfsr[0];
+    lfsr   <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+    bit_i  <= pd ? ~bit_i : lfsr[0];
+    zero_i <= pd ? bit_i : lfsr[7] & lfsr[3];
   end
 
   // counted from the first negative edge after a rising edge under PD

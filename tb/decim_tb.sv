@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------------------------
-// decim_tb.sv  model bitstream into the sinc3 decimator, against a convolution
+// decim_tb.sv  model levels into the sinc3 decimator, against a convolution
 // ----------------------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -13,24 +13,32 @@ module decim_tb;
   localparam real TCLK = 1000.0 / 14.08;                // ns, fast mode
   localparam real FS   = 0.8;                           // V, differential full scale
 
-  logic clk = 1'b0, pd = 1'b1, bit_m, bit_d = 1'b0;
+  logic clk = 1'b0, pd = 1'b1, tri_m = 1'b0, bit_m, zero_m, bit_d = 1'b0, zero_d = 1'b0;
   logic force_on = 1'b0, force_val = 1'b0;              // bypass of the model
+  logic force_zero = 1'b0;                              // forced level 0, BIT random
+  logic [15:0] lfsr = 16'hACE1;                         // fixed seed
   real  u = 0.0;
   logic [W-1:0] dout;
   logic         stb, valid;
 
   longint h [N];                                        // integer weights
-  int     hist [HL];                                    // ±1, 0 before release
-  int     n, nstb, last_stb, failures, outputs, ones, zeros, n_pos, n_neg;
+  int     hist [HL];                                    // ±1 or 0, 0 before release
+  int     n, nstb, last_stb, failures, outputs, ones, zeros, mids, n_pos, n_neg, n_mid;
+  int     tri_outputs;                                  // compared outputs of a 3-level stream
   bit     valid_seen;
 
   always #(TCLK / 2.0) clk = ~clk;
 
-  sdm_model   mod (.clk(clk), .pd(pd), .u(u), .bit_o(bit_m));
-  decim_sinc3 dut (.CLK(clk), .PD(pd), .BIT(bit_d), .DOUT(dout), .STB(stb), .VALID(valid));
+  sdm_model   mod (.clk(clk), .pd(pd), .tri_i(tri_m), .u(u), .bit_o(bit_m), .zero_o(zero_m));
+  decim_sinc3 dut (.CLK(clk), .PD(pd), .BIT(bit_d), .ZERO(zero_d), .DOUT(dout), .STB(stb),
+                   .VALID(valid));
 
-  // the quantizer's latched bit, held across the rising edge
-  always @(negedge clk) bit_d <= force_on ? force_val : bit_m;
+  // the quantizer's latched level, held across the rising edge; under a forced zero BIT is noise
+  always @(negedge clk) begin
+    lfsr   <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+    bit_d  <= force_zero ? lfsr[0] : (force_on ? force_val : bit_m);
+    zero_d <= force_zero ? 1'b1    : (force_on ? 1'b0      : zero_m);
+  end
 
   function automatic longint sinc3_ref(int m);
     longint y = 0;
@@ -50,8 +58,8 @@ module decim_tb;
       n = 0; nstb = 0; last_stb = 0; valid_seen = 0;
     end else begin
       n++;
-      hist[n % HL] = bit_d ? 1 : -1;
-      if (bit_d) ones++; else zeros++;
+      hist[n % HL] = zero_d ? 0 : (bit_d ? 1 : -1);
+      if (zero_d) mids++; else if (bit_d) ones++; else zeros++;
       if (n == 1 && (stb !== 1'b0 || valid !== 1'b0)) fail("STB or VALID set on the reset edge");
       if (valid_seen && valid !== 1'b1) fail("VALID fell");
       if (!valid_seen && valid === 1'b1 && stb !== 1'b1) fail("VALID rose without a strobe");
@@ -67,9 +75,11 @@ module decim_tb;
           valid_seen = 1;
           if (!full) fail("VALID on an output whose window reaches before the release");
           outputs++;
+          if (tri_m) tri_outputs++;
           if ($signed(dout) != y) fail($sformatf("DOUT %0d, reference %0d", $signed(dout), y));
           if ($signed(dout) ==  R * R * R) n_pos++;
           if ($signed(dout) == -R * R * R) n_neg++;
+          if (force_zero && $signed(dout) == 0) n_mid++;
         end else begin
           if (full) fail($sformatf("output %0d complete but not VALID", nstb));
           if (nstb > 2) fail($sformatf("output %0d not VALID", nstb));
@@ -78,8 +88,10 @@ module decim_tb;
     end
   end
 
-  task automatic run_pd(int cycles);
+  // TRI changes under PD only, as the chip's pin
+  task automatic run_pd(int cycles, bit three = 1'b0);
     @(negedge clk) pd = 1'b1;
+    tri_m = three;
     repeat (cycles) @(negedge clk);
     pd = 1'b0;
   endtask
@@ -101,8 +113,15 @@ module decim_tb;
     force_on = 1'b0;
   endtask
 
+  task automatic run_zero(int cycles);
+    @(negedge clk) force_zero = 1'b1;
+    repeat (cycles) @(negedge clk);
+    force_zero = 1'b0;
+  endtask
+
   initial begin
-    failures = 0; outputs = 0; ones = 0; zeros = 0; n_pos = 0; n_neg = 0;
+    failures = 0; outputs = 0; ones = 0; zeros = 0; mids = 0; n_pos = 0; n_neg = 0; n_mid = 0;
+    tri_outputs = 0;
     foreach (hist[i]) hist[i] = 0;
     // sinc3 weights: three boxcars of R ones, convolved
     begin
@@ -118,11 +137,23 @@ module decim_tb;
     run_pd(1);  run_forced(1'b1, 6 * R);                // constant +1: +R^3
     run_forced(1'b0, 6 * R);                            // constant -1: -R^3
     run_dc(0.0, 4 * R);
-    if (n_pos < 2 || n_neg < 2) fail($sformatf("%0d outputs at +R^3, %0d at -R^3", n_pos, n_neg));
+    // three levels (TRI = 1), the model's thresholds
+    run_pd(4, 1'b1);  run_dc( 0.375 * FS, 40 * R);      // DC, +3/8 FS
+    run_pd(2, 1'b1);  run_sine(0.63 * FS, 61.3, 200 * R);  // slow sine, -4 dBFS
+    run_dc(-0.7 * FS, 30 * R);                          // DC, -0.7 FS, no reset between
+    run_zero(6 * R);                                    // constant 0, BIT random: 0
+    run_forced(1'b1, 6 * R);                            // constant +1: +R^3
+    run_forced(1'b0, 6 * R);                            // constant -1: -R^3
+    run_pd(1);  run_dc(0.0, 4 * R);                     // back to one bit
+    if (n_pos < 4 || n_neg < 4) fail($sformatf("%0d outputs at +R^3, %0d at -R^3", n_pos, n_neg));
+    if (n_mid < 2) fail($sformatf("%0d outputs at 0 under a forced zero", n_mid));
     $display("failures = %0d", failures);
     $display("outputs = %0d", outputs);
+    $display("tri_outputs = %0d", tri_outputs);
     if (outputs <= 100) $fatal(1, "only %0d outputs compared", outputs);
-    if (ones < 1000 || zeros < 1000) $fatal(1, "bitstream of %0d ones, %0d zeros: the model does not modulate", ones, zeros);
+    if (tri_outputs <= 100) $fatal(1, "only %0d outputs of three levels compared", tri_outputs);
+    if (ones < 1000 || zeros < 1000 || mids < 1000)
+      $fatal(1, "stream of %0d +1, %0d -1, %0d 0: the model does not modulate", ones, zeros, mids);
     $finish;
   end
 
