@@ -9,6 +9,8 @@
 #   make sweep CORNER=...                                       model: SNDR over the 14 tones
 #   make finegrid CORNER=...                                    model: peak on a 0.1 dB grid
 #   make attempts                                               model: the SNDR rows' three attempts
+#   make thresholds CORNER=... THR="P,N ..." [MODE=...]          model, TRI = 1, at given thresholds
+#   make noisetable                                             noise at int1 by source, tt and ss_hot
 #   make decim                                                  decimator bench and reset test
 #   make flow                                                   decimator through the stock flow
 #   make layout | drc | lvs | pex CORNER=...                    the drawn first integrator
@@ -39,10 +41,10 @@ LP_fast := 0
 LP_low := 1
 
 .PHONY: help tran wake settle ota pd test check check-mode check-corner sndr decim layout leaves drc lvs \
-	pex crossings dcsweep sweep finegrid refsweep attempts
+	pex crossings dcsweep sweep finegrid refsweep attempts thresholds noisetable
 
 help:
-	@sed -n '3,23p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,25p' Makefile | sed 's/^# \{0,1\}//'
 
 check-mode:
 	@if [ -z "$(filter $(MODE),$(MODES))" ] || [ "$(words $(MODE))" != 1 ]; then \
@@ -131,6 +133,30 @@ attempts: leaves
 	  > build/sim/model-$$c.log 2>&1 & done; wait
 	$(PYTHON) meas/sndr_attempts.py build/sim/attempts \
 	  $(foreach c,$(CORNERS),$(c)=build/sim/model-$(c)/spec/model/$(c)) -j 4
+
+# the model in TRI = 1 with the corner's parameters and given thresholds (magnitudes in mV, P,N
+# each), beside the bench's own: a worst mismatch sample's, or the architecture's sensitivity
+THR ?= 37,37 55,55
+
+thresholds: check-mode check-corner
+	@st=0; test -f build/sim/model-$(CORNER)/spec/model/$(CORNER)/$(MODE).params || \
+	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
+	  $(PYTHON) meas/tri_thresholds.py build/sim/thresholds-$(CORNER)-$(MODE) \
+	  build/sim/model-$(CORNER)/spec/model/$(CORNER)/$(MODE).params $(THR) --mode $(MODE) -j 2 \
+	  && exit $$st
+
+# noise at int1 by source and the three-level SNDR without OTA1's flicker (design review K1):
+# the model bench at tt and ss_hot, both modes, three seeds. The verdict of signoff sim stays in
+# the logs, since the SNDR rows miss; a run that left no figures fails the table.
+NOISE_CORNERS := tt ss_hot
+
+noisetable:
+	@mkdir -p build/sim
+	@for c in $(NOISE_CORNERS); do test -f build/sim/model-$$c/spec/model/$$c/command.log || \
+	  signoff sim $(CONFIG) model --corner $$c --out build/sim/model-$$c > build/sim/model-$$c.log 2>&1; \
+	  done; true
+	$(PYTHON) meas/noise_table.py build/sim/noisetable \
+	  $(foreach c,$(NOISE_CORNERS),$(c)=build/sim/model-$(c)/spec/model/$(c)) -j 2
 
 # ---- sinc3 decimator: the model's bitstream against a convolution (Verilator), unknown bits
 # after PD (Icarus), the stock flow at slow and fast (flow/run.sh, in build/flow)

@@ -181,7 +181,9 @@ then `signoff run` on every configuration in signoff/. Other targets are listed 
 | make sweep CORNER=... | the model's peak SNDR at each of the 14 test tones (table, PNG) |
 | make finegrid CORNER=... | the model's peak SNDR at the fixed tone on a 0.1 dB grid, ideal and corner parameters, three seeds |
 | make attempts | the SNDR rows' three attempts on the model, both modes, every corner (the tables of doc/attempts/) |
-| make decim | the decimator's bench (Verilator, the model's bitstream) and reset test (Icarus) |
+| make thresholds CORNER=... THR="P,N ..." [MODE=...] | the model in TRI = 1 at given quantizer thresholds (mV), beside the bench's own |
+| make noisetable | the noise at int1 by source at tt and ss_hot, both modes, and the TRI = 1 SNDR without OTA1's flicker |
+| make decim | the decimator's bench (Verilator, the model's one-bit and three-level streams) and reset test (Icarus) |
 | make flow | the decimator through the stock flow, slack at slow and fast, violations |
 | make crossings | each block's shortest bench at the crossings (outside CI) |
 | make dcsweep CORNER=... | the whole modulator at seven DC levels (outside CI) |
