@@ -6,6 +6,7 @@
 Fast mode, the record of benches/modulator.sp and meas/post_modulator.py: cycle 0 at the PD
 release, RST holds the loop for the first 16 clocks, +FS/2 for cycles 0..349 and -FS/2 for
 350..699 without a reset between; each half's triangular-weighted density over its cycles 50..349.
+With TRI = 1, 150 cycles a half counted from cycle 30, on the levels y.
 """
 from pathlib import Path
 
@@ -23,10 +24,10 @@ def dc_estimates(exe, params, workdir, tri=0):
     half, skip = HALF[0, tri], SKIP[0, tri]
     pfile = model_run.write_params(workdir / "dc.params", params)
     u = model_run.FS_V / 2
-    bits, _ = model_run.run(exe, pfile, workdir / "dc_bits.txt", 2 * half, dc=u, skip=0,
-                            hold=RST_FAST, step=(half, -u))
-    d_pos = bitdensity.density(bits[skip:half])
-    d_neg = bitdensity.density(bits[half + skip:])
+    y, _ = model_run.run(exe, pfile, workdir / "dc_bits.txt", 2 * half, dc=u, skip=0,
+                         hold=RST_FAST, step=(half, -u), tri=tri)
+    d_pos = bitdensity.density(y[skip:half], tri=bool(tri))
+    d_neg = bitdensity.density(y[half + skip:], tri=bool(tri))
     out = {"d_pos": d_pos, "d_neg": d_neg}
     out.update(bitdensity.errors(d_pos, d_neg))
     return out
