@@ -191,13 +191,16 @@ DECIM ?= build/decim
 
 .PHONY: decim-bench decim-reset flow
 
-decim: decim-bench decim-reset
+# TRI given on the command line: that mode's streams only; otherwise both (the CI bench)
+DECIM_STREAMS = $(if $(filter command line,$(origin TRI)),$(TRI),2)
+
+decim: check-tri decim-bench decim-reset
 
 decim-bench:
 	@test -f $(MODEL_SV) || { echo "error: no model $(MODEL_SV) (set MODEL_SV)" >&2; exit 2; }
 	@mkdir -p $(DECIM)
 	@verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-TIMESCALEMOD --top-module decim_tb \
-	  -Mdir $(DECIM)/obj -o decim_tb rtl/decim_sinc3.sv $(MODEL_SV) tb/decim_tb.sv \
+	  -DSTREAMS=$(DECIM_STREAMS) -Mdir $(DECIM)/obj -o decim_tb rtl/decim_sinc3.sv $(MODEL_SV) tb/decim_tb.sv \
 	  > $(DECIM)/verilator.log 2>&1 || { tail -20 $(DECIM)/verilator.log >&2; exit 1; }
 	$(DECIM)/obj/decim_tb $(if $(MODEL_PARAMS),+params=$(MODEL_PARAMS))
 

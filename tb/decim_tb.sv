@@ -12,6 +12,12 @@ module decim_tb;
   localparam int  HL   = 512;                           // history ring, > N + LAT
   localparam real TCLK = 1000.0 / 14.08;                // ns, fast mode
   localparam real FS   = 0.8;                           // V, differential full scale
+  // streams: STREAMS = 0 one bit, 1 three levels, 2 both (the default)
+`ifndef STREAMS
+  `define STREAMS 2
+`endif
+  localparam bit  ONE_BIT = (`STREAMS != 1);
+  localparam bit  THREE   = (`STREAMS != 0);
 
   logic clk = 1'b0, pd = 1'b1, tri_m = 1'b0, bit_m, zero_m, bit_d = 1'b0, zero_d = 1'b0;
   logic force_on = 1'b0, force_val = 1'b0;              // bypass of the model
@@ -119,6 +125,27 @@ module decim_tb;
     force_zero = 1'b0;
   endtask
 
+  task automatic one_bit_streams();
+    run_pd(5);  run_dc( 0.375 * FS, 40 * R);            // DC, +3/8 FS
+    run_pd(3);  run_dc(-0.7 * FS, 40 * R);              // DC, -0.7 FS
+    run_pd(7);  run_sine(0.63 * FS, 61.3, 200 * R);     // slow sine, -4 dBFS
+    run_dc(0.0, 2 * R + 17);                            // PD mid-frame
+    run_pd(1);  run_forced(1'b1, 6 * R);                // constant +1: +R^3
+    run_forced(1'b0, 6 * R);                            // constant -1: -R^3
+    run_dc(0.0, 4 * R);
+  endtask
+
+  // three levels (TRI = 1), the model's thresholds
+  task automatic three_level_streams();
+    run_pd(4, 1'b1);  run_dc( 0.375 * FS, 40 * R);      // DC, +3/8 FS
+    run_pd(2, 1'b1);  run_sine(0.63 * FS, 61.3, 200 * R);  // slow sine, -4 dBFS
+    run_dc(-0.7 * FS, 30 * R);                          // DC, -0.7 FS, no reset between
+    run_zero(6 * R);                                    // constant 0, BIT random: 0
+    run_forced(1'b1, 6 * R);                            // constant +1: +R^3
+    run_forced(1'b0, 6 * R);                            // constant -1: -R^3
+    run_pd(1);  run_dc(0.0, 4 * R);                     // back to one bit
+  endtask
+
   initial begin
     failures = 0; outputs = 0; ones = 0; zeros = 0; mids = 0; n_pos = 0; n_neg = 0; n_mid = 0;
     tri_outputs = 0;
@@ -130,29 +157,19 @@ module decim_tb;
       foreach (b2[i]) begin b2[i] = 0; for (int j = 0; j < R; j++) if (i - j >= 0) b2[i] += b1[i - j]; end
       foreach (h[i])  begin h[i]  = 0; for (int j = 0; j < R; j++) if (i - j >= 0) h[i]  += b2[i - j]; end
     end
-    run_pd(5);  run_dc( 0.375 * FS, 40 * R);            // DC, +3/8 FS
-    run_pd(3);  run_dc(-0.7 * FS, 40 * R);              // DC, -0.7 FS
-    run_pd(7);  run_sine(0.63 * FS, 61.3, 200 * R);     // slow sine, -4 dBFS
-    run_dc(0.0, 2 * R + 17);                            // PD mid-frame
-    run_pd(1);  run_forced(1'b1, 6 * R);                // constant +1: +R^3
-    run_forced(1'b0, 6 * R);                            // constant -1: -R^3
-    run_dc(0.0, 4 * R);
-    // three levels (TRI = 1), the model's thresholds
-    run_pd(4, 1'b1);  run_dc( 0.375 * FS, 40 * R);      // DC, +3/8 FS
-    run_pd(2, 1'b1);  run_sine(0.63 * FS, 61.3, 200 * R);  // slow sine, -4 dBFS
-    run_dc(-0.7 * FS, 30 * R);                          // DC, -0.7 FS, no reset between
-    run_zero(6 * R);                                    // constant 0, BIT random: 0
-    run_forced(1'b1, 6 * R);                            // constant +1: +R^3
-    run_forced(1'b0, 6 * R);                            // constant -1: -R^3
-    run_pd(1);  run_dc(0.0, 4 * R);                     // back to one bit
-    if (n_pos < 4 || n_neg < 4) fail($sformatf("%0d outputs at +R^3, %0d at -R^3", n_pos, n_neg));
-    if (n_mid < 2) fail($sformatf("%0d outputs at 0 under a forced zero", n_mid));
+    if (ONE_BIT) one_bit_streams();
+    if (THREE) three_level_streams();
+    // three whole outputs in each forced run of 6R clocks
+    if (n_pos < 3 * (ONE_BIT + THREE) || n_neg < 3 * (ONE_BIT + THREE))
+      fail($sformatf("%0d outputs at +R^3, %0d at -R^3", n_pos, n_neg));
+    if (THREE && n_mid < 2) fail($sformatf("%0d outputs at 0 under a forced zero", n_mid));
     $display("failures = %0d", failures);
     $display("outputs = %0d", outputs);
     $display("tri_outputs = %0d", tri_outputs);
     if (outputs <= 100) $fatal(1, "only %0d outputs compared", outputs);
-    if (tri_outputs <= 100) $fatal(1, "only %0d outputs of three levels compared", tri_outputs);
-    if (ones < 1000 || zeros < 1000 || mids < 1000)
+    if (THREE && tri_outputs <= 100)
+      $fatal(1, "only %0d outputs of three levels compared", tri_outputs);
+    if (ones < 1000 || zeros < 1000 || (THREE && mids < 1000))
       $fatal(1, "stream of %0d +1, %0d -1, %0d 0: the model does not modulate", ones, zeros, mids);
     $finish;
   end

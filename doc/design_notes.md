@@ -564,3 +564,9 @@ The table below gives the estimate against ideal at each level, in % FS.
   Icarus reset test; as built, 0. The stock flow (sky130hd, 70 ns clock, 5 % derate, slow and
   fast Liberty): setup slack 48.7 ns slow and 53.6 ns fast, hold slack 0.82 and 0.23 ns, no
   routing or antenna violation, 4.3 CPU-minutes.
+- **The decimator bench miscounted with a run-time choice of streams.** A `+tri` plusarg that chose
+  the one-bit or the three-level streams in tb/decim_tb.sv, read into a variable and tested around
+  the stream tasks, gave "outputs = 0" while its own check printed 6 outputs at +R^3 (Verilator
+  5.046, with --timing); the same bench without the choice compared 575 outputs. Fix: the choice
+  is made at compile time (`-DSTREAMS=0|1|2`, make decim TRI=0|1; both by default, as CI runs
+  it): 290 outputs with TRI=0, 285 (284 of three levels) with TRI=1, 575 with both, 0 failures.
