@@ -9,7 +9,8 @@ wide sweep of WIDE_STEP dB steps for the curve's shape. Writes into the output f
 folder unless --out): sndr_MODE.txt (its corner; set, dBFS, SNDR), the bitstreams in sndr_MODE/,
 and the PNGs sndr_MODE_spectrum.png and sndr_MODE_amplitude.png. Prints sndr_MODE_db, peak_dbfs
 and the PNG paths; exits 1 with a message on a missing folder, parameter file or failed run.
-Run from the project root: python3 meas/sndr_plot.py RUN_FOLDER fast|low [--out DIR]
+With --tri 1 the model runs in the three-level mode and every file is named MODE_tri.
+Run from the project root: python3 meas/sndr_plot.py RUN_FOLDER fast|low [--tri 0|1] [--out DIR]
 """
 import argparse
 import sys
@@ -50,13 +51,14 @@ def wide_amplitudes(lo=WIDE_LO, hi=WIDE_HI, step=WIDE_STEP):
     return amplitudes_dbfs(lo, hi, step)
 
 
-def sweeps(exe, params_file, workdir, tone_bin, n, wide=True):
+def sweeps(exe, params_file, workdir, tone_bin, n, wide=True, tri=0):
     """(grid rows, wide rows) of (dBFS, SNDR dB), model runs at tone_bin over n samples."""
-    grid = [(a, s) for a, s, _ in model_run.sweep(exe, params_file, workdir, tone_bin, n)]
+    grid = [(a, s) for a, s, _ in model_run.sweep(exe, params_file, workdir, tone_bin, n,
+                                                  tri=tri)]
     far = []
     if wide:
         far = [(a, s) for a, s, _ in model_run.sweep(exe, params_file, workdir, tone_bin, n,
-                                                      wide_amplitudes())]
+                                                      wide_amplitudes(), tri=tri)]
     return grid, far
 
 
@@ -174,8 +176,8 @@ def plot_amplitude(grid, wide, title, path, max_kb=PNG_MAX_KB):
     return save(plt, fig, path, max_kb)
 
 
-def run_title(what, mode, corner):
-    return (f"{what}, {mode} mode\n"
+def run_title(what, mode, corner, tri=0):
+    return (f"{what}, {mode} mode{', TRI = 1' if tri else ''}\n"
             f"model bench at {corner}; view: real-number model, schematic blocks")
 
 
@@ -185,24 +187,28 @@ def main(argv=None):
     ap.add_argument("mode", choices=sorted(model_run.TONES))
     ap.add_argument("--out", help="folder for the outputs (default: the run folder)")
     ap.add_argument("--corner", help="corner in the titles (default: from the folder)")
+    ap.add_argument("--tri", type=int, choices=(0, 1), default=0,
+                    help="1: the three-level mode (files named MODE_tri)")
     args = ap.parse_args(argv)
     pfile = find_params(args.run, args.mode)
     out = Path(args.out) if args.out else Path(args.run)
     corner = args.corner or corner_of(pfile)
     tone = model_run.TONES[args.mode]
     exe = model_run.build(out / "model_obj")
-    work = out / f"sndr_{args.mode}"
-    grid, wide = sweeps(exe, pfile, work, tone["bin"], tone["n"])
-    write_rows(out / f"sndr_{args.mode}.txt", grid, wide, corner)
+    name = f"{args.mode}_tri" if args.tri else args.mode
+    work = out / f"sndr_{name}"
+    grid, wide = sweeps(exe, pfile, work, tone["bin"], tone["n"], tri=args.tri)
+    write_rows(out / f"sndr_{name}.txt", grid, wide, corner)
     best, at = peak_of(grid)
     bits = read_bits(bits_file(work, tone["bin"], at))
     spec = plot_spectrum(bits, tone["fs"], model_run.OSR, tone["bin"], best, at,
-                         run_title("Output spectrum", args.mode, corner),
-                         out / f"sndr_{args.mode}_spectrum.png")
-    amp = plot_amplitude(grid, wide, run_title("SNDR against amplitude", args.mode, corner),
-                         out / f"sndr_{args.mode}_amplitude.png")
+                         run_title("Output spectrum", args.mode, corner, args.tri),
+                         out / f"sndr_{name}_spectrum.png")
+    amp = plot_amplitude(grid, wide,
+                         run_title("SNDR against amplitude", args.mode, corner, args.tri),
+                         out / f"sndr_{name}_amplitude.png")
     print(f"params = {pfile}")
-    print(f"sndr_{args.mode}_db = {best:.3f}")
+    print(f"sndr_{name}_db = {best:.3f}")
     print(f"peak_dbfs = {at:.1f}")
     print(f"spectrum_png = {spec}")
     print(f"amplitude_png = {amp}")
