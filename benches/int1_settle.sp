@@ -5,11 +5,13 @@
 * E 0.85/1.0 1, F 1.0/0.85 0, G 0.9/0.9 1. E and F sample 0.85-1.0 V per side from the plate's
 * previous reference level (VREFP on one side, VREFN on the other); B and G sample 0.9 V from
 * both. The pattern sums to zero, so int1 stays within its swing.
+* With tri = 1 six cycles follow the 24, the pattern going on: D, E, F and A in the zero state
+* (ZERO, no reference charge), G and B one-bit again after the short.
 .include cells/integ1.spice
 .include cells/integ2.spice
 .param thalf = {(0.5/14.08e6)*(1 + 7*lp)}
 .param ts    = {thalf + 330n}
-.param tstop = {24*ts + 20n}
+.param tstop = {(24 + 6*tri)*ts + 20n}
 .param thigh = {thalf}
 .param tper  = {ts}
 .include benches/sources.inc
@@ -35,18 +37,26 @@ VBT bit_s 0 pwl(0 {vdd} 10n {vdd} 11n 0 {1*ts+10n} 0 {1*ts+11n} {vdd} {2*ts+10n}
 VBB bitb_s 0 pwl(0 0 10n 0 11n {vdd} {1*ts+10n} {vdd} {1*ts+11n} 0 {2*ts+10n} 0
 + {2*ts+11n} {vdd} {3*ts+10n} {vdd} {3*ts+11n} 0 {5*ts+10n} 0 {5*ts+11n} {vdd} {6*ts+10n} {vdd}
 + {6*ts+11n} 0 {7*ts} 0) r=0
-RBT bit_s  bit  200
-RBB bitb_s bitb 200
+* ZERO in cycles 24-26 and 28, with BIT's timing; low throughout with tri = 0
+VZR zero_s 0 pwl(0 0 {24*ts+10n} 0 {24*ts+11n} {tri*vdd} {27*ts+10n} {tri*vdd} {27*ts+11n} 0
++ {28*ts+10n} 0 {28*ts+11n} {tri*vdd} {29*ts+10n} {tri*vdd} {29*ts+11n} 0)
+VZB zerob_s 0 pwl(0 {vdd} {24*ts+10n} {vdd} {24*ts+11n} {vdd-tri*vdd} {27*ts+10n} {vdd-tri*vdd}
++ {27*ts+11n} {vdd} {28*ts+10n} {vdd} {28*ts+11n} {vdd-tri*vdd} {29*ts+10n} {vdd-tri*vdd}
++ {29*ts+11n} {vdd})
+RBT bit_s   bit   200
+RBB bitb_s  bitb  200
+RZR zero_s  zero  200
+RZB zerob_s zerob 200
 
 * integ1 with its clocks, bias and integ2 as its load
 XPG clk pd lp p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vddd 0 phase_gen
 XB  ibias lp pd vbp vbpx en8 en8b pdb vdda 0 bias
 XI1 vinp vinn x1p x1n vrefp vrefn vcmi vcmo vbp vbpx en8 en8b p1 p1b p1d p1db p2 p2b p2d p2db
-+ rst rstb bit bitb pd vdda vddt1 0 vddd 0 integ1
++ rst rstb bit bitb zero zerob pd vdda vddt1 0 vddd 0 integ1
 XI2 x1p x1n x2p x2n vrefp vrefn vcmi vcmo vbp vbpx en8 en8b p1 p1b p1d p1db p2 p2b p2d p2db
-+ rst rstb bit bitb pd vdda vddt2 0 vddd 0 integ2
++ rst rstb bit bitb zero zerob pd vdda vddt2 0 vddd 0 integ2
 
-.save v(p2) v(rst) v(x1p) v(x1n) v(vinp) v(vinn) v(vrefp) v(vrefn) v(bit)
+.save v(p2) v(rst) v(x1p) v(x1n) v(vinp) v(vinn) v(vrefp) v(vrefn) v(bit) v(zero) v(tri)
 .tran 0.2n {tstop} 0 0.5n
 
 .control
@@ -57,7 +67,7 @@ run
 let outd = v(x1p) - v(x1n)
 let u    = v(vinp) - v(vinn)
 let vref = v(vrefp) - v(vrefn)
-wrdata settle.txt v(p2) v(rst) outd u vref v(bit)
+wrdata settle.txt v(p2) v(rst) outd u vref v(bit) v(zero) v(tri)
 * reference source as simulated, read back from the resistors (make refsweep checks it)
 let ref_p_ohm = @rrp[resistance]
 let ref_n_ohm = @rrn[resistance]

@@ -50,7 +50,7 @@ proc open_cell {name} { global current; set current $name; load $name }
 
 # ---- P/N twins: the mirror image of a P-half net is its N twin
 array set twin {VGP VGN TSP TSN BSP BSN OUTN OUTP INP INN S1N S1P ZN ZP ZMN ZMP R2M R1M AN AP BN BP
-    VINP VINN BIT BITB GPU GNU GPD GND_N NPU NNU MPD MND}
+    VINP VINN BIT BITB GPU GNU GPD GND_N NPU NNU MPD MND NPZ NNZ MPZ MNZ}
 foreach {a b} [array get twin] { set twin($b) $a }
 proc swap {net} { global twin; expr {[info exists twin($net)] ? $twin($net) : $net} }
 proc mirror {specs} {
@@ -451,24 +451,40 @@ proc sw_cell {} {
 }
 
 # ======================================================================
-# refsw  reference switches and their gate logic, above int1_sw
+# refsw  reference switches, zero-state short and their gate logic, above int1_sw
 # ======================================================================
-set refsw_top {VREFP -2.0 VREFN 2.0 VDDD -4.0 VSSD 4.0 BIT -30.0 BITB 30.0 P2D -32.0 P2DB 32.0}
+# The short's fingers sit beside the NMOS switch, half of them each way round; its gate logic
+# in the middle of the logic row.
+set refsw_top {VREFP -2.0 VREFN 2.0 VDDD -4.0 VSSD 4.0 BIT -30.0 BITB 30.0 ZERO -34.0 ZEROB 34.0
+    P2D -32.0 P2DB 32.0}
 proc refsw_cell {} {
     global bottom
-    build refsw [list {P2D P2DB {BIT BITB}} [list 1 [sym {
+    set nl nfet_01v8_lvt
+    set pl pfet_01v8_lvt
+    build refsw [list {P2D P2DB ZERO ZEROB {BIT BITB}} [list 1 [sym {
         {m pfet_01v8 2 0.15 BIT VDDD GPU VDDD} {m pfet_01v8 2 0.15 P2D VDDD GPU VDDD}
-        {m pfet_01v8 4 0.15 BIT VDDD MPD VDDD} {m pfet_01v8 4 0.15 P2DB MPD GPD VDDD}
-        {m nfet_01v8 2 0.15 BIT NPU GPU VSSA} {m nfet_01v8 2 0.15 P2D VSSD NPU VSSA}
-        {m nfet_01v8 1 0.15 BIT VSSD GPD VSSA} {m nfet_01v8 1 0.15 P2DB VSSD GPD VSSA}}]] \
-        {VDDD VSSD VSSA {MPD MND} {NPU NNU} {GPU GNU} {GPD GND_N}} [list 1 [sym {
-        {m pfet_01v8 8 0.15 GPU VREFP BSP VDDA} {m pfet_01v8 8 0.15 GPU VREFP BSP VDDA}
-        {m nfet_01v8 6 0.15 GPD VREFN BSP VSSA}} {{gap 120}}]] {VREFP VREFN VDDA VSSA {BSP BSN}}]
+        {m pfet_01v8 2 0.15 ZEROB VDDD GPU VDDD}
+        {m pfet_01v8 6 0.15 ZERO VDDD MPZ VDDD} {m pfet_01v8 6 0.15 BIT MPZ MPD VDDD}
+        {m pfet_01v8 6 0.15 P2DB MPD GPD VDDD}
+        {m nfet_01v8 3 0.15 BIT NPU GPU VSSA} {m nfet_01v8 3 0.15 P2D NPZ NPU VSSA}
+        {m nfet_01v8 3 0.15 ZEROB VSSD NPZ VSSA}
+        {m nfet_01v8 1 0.15 BIT VSSD GPD VSSA} {m nfet_01v8 1 0.15 P2DB VSSD GPD VSSA}
+        {m nfet_01v8 1 0.15 ZERO VSSD GPD VSSA}} {
+        {m pfet_01v8 4 0.15 ZERO VDDD GSHB VDDD} {m pfet_01v8 4 0.15 P2D VDDD GSHB VDDD}
+        {m nfet_01v8 8 0.15 P2D NSH GSHB VSSA} {m nfet_01v8 8 0.15 ZERO VSSD NSH VSSA}
+        {m pfet_01v8 8 0.15 ZEROB VDDD MSH VDDD} {m pfet_01v8 8 0.15 P2DB MSH GSH VDDD}
+        {m nfet_01v8 2 0.15 ZEROB VSSD GSH VSSA} {m nfet_01v8 2 0.15 P2DB VSSD GSH VSSA}}]] \
+        {VDDD VSSD VSSA {MPD MND} {MPZ MNZ} {NPU NNU} {NPZ NNZ} NSH MSH {GPU GNU} {GPD GND_N} GSH
+            GSHB} [list 1 [sym [list \
+        {m pfet_01v8 8 0.15 GPU VREFP BSP VDDA} {m pfet_01v8 8 0.15 GPU VREFP BSP VDDA} \
+        {m nfet_01v8 6 0.15 GPD VREFN BSP VSSA} [list m $nl 6 0.15 GSH BSP BSN VSSA] \
+        [list m $pl 8 0.35 GSHB BSP BSN VDDA] [list m $nl 6 0.15 GSH BSP BSN VSSA] \
+        [list m $pl 8 0.35 GSHB BSP BSN VDDA]] {{gap 91}}]] {VREFP VREFN VDDA VSSA BSP BSN}]
     riser refsw BSP -73.5 $bottom(refsw)
     riser refsw BSN 73.5 $bottom(refsw)
     foreach {n x} $::refsw_top { riser refsw $n $x 0 }
     foreach n {VDDA VSSA} { ring refsw $n }
-    finish refsw {BSP BSN VREFP VREFN BIT BITB P2D P2DB VDDA VDDD VSSD VSSA}
+    finish refsw {BSP BSN VREFP VREFN BIT BITB ZERO ZEROB P2D P2DB VDDA VDDD VSSD VSSA}
 }
 
 # ======================================================================
@@ -590,7 +606,7 @@ foreach net [concat $below {VCMO RSTB RST P2 P1 P1DB P1D VCMI VINP VINN VDDA VSS
 }
 foreach {n x} $refsw_top { vwire m4 $x -0.5 $ytop 0.6; set link($n) [list $x 0.0] }
 foreach p {VINP VINN OUTP OUTN VREFP VREFN VCMI VCMO VBP VBPX EN8 EN8B P1 P1B P1D P1DB P2 P2B P2D
-        P2DB RST RSTB BIT BITB PD VDDA VDDT VSSA VDDD VSSD} { lappend pts $p {*}$link($p) }
+        P2DB RST RSTB BIT BITB ZERO ZEROB PD VDDA VDDT VSSA VDDD VSSD} { lappend pts $p {*}$link($p) }
 ports $pts
 
 # ---- write

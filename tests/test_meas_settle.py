@@ -1,5 +1,7 @@
 """meas.settle: settling time to 0.1% of a step in stretched phases."""
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -119,3 +121,93 @@ def test_sampler_fit_bad_input():
         sampler_fit([0.3, 0.1], [0.3, 0.0])
     with pytest.raises(MeasError, match="against"):
         sampler_fit([0.3, 0.1, 0.2], [0.3, 0.1])
+
+
+# ---- post_settle in TRI = 1, on make_cases.settle_text(tri=True)
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import make_cases as mc  # noqa: E402
+
+
+def post(folder, text):
+    """post_settle on `text` as settle.txt in folder: (rc, {figure: value}, stderr)."""
+    (folder / "settle.txt").write_text(text)
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_LP="0", SIGNOFF_CORNER="tt")
+    done = subprocess.run([sys.executable, "meas/post_settle.py"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    figures = dict((n, float(v)) for n, v in (line.split(" = ") for line in done.stdout.splitlines()))
+    return done.returncode, figures, done.stderr
+
+
+def post_fails(folder, text, words):
+    rc, f, err = post(folder, text)
+    assert rc != 0 and f == {}
+    assert "post_settle: error:" in err and words in err, err
+
+
+def tri_case():
+    return mc.settle_text(tri=True)
+
+
+def set_column(text, col, value, rows=None):
+    """text with column col set to value, in data rows whose time lies in rows (lo, hi)."""
+    lines = text.splitlines()
+    out = [lines[0]]
+    for line in lines[1:]:
+        w = line.split()
+        if rows is None or rows[0] <= float(w[0]) < rows[1]:
+            w[col] = value
+        out.append(" ".join(w))
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.parametrize("taus", [mc.TRI_TAUS, mc.TRI_TAUS[::-1]])
+def test_tri_known_answers(tmp_path, taus):
+    rc, f, err = post(tmp_path, mc.settle_text(tri=True, tri_taus=taus))
+    assert rc == 0, err
+    one = [s * 1e9 for s in mc.settle_expected()]
+    tri = [tau * LN1000 * 1e9 for tau in taus]
+    for k, s in enumerate(one + tri, 1):
+        assert f[f"settle_ns_{k}"] == pytest.approx(s, abs=0.05)
+    # the one-bit figures as in the one-bit record; the slower TRI steps stay out of settle_ns
+    assert f["settle_ns"] == pytest.approx(max(one), abs=0.05)
+    assert f["settle_tri_ns"] == pytest.approx(5e-9 * LN1000 * 1e9, abs=0.05)
+    assert f["sampler_gain"] == pytest.approx(mc.SETTLE_GAIN, abs=1e-6)
+    assert f["sampler_pct"] == pytest.approx(mc.sampler_expected(), rel=1e-3)
+    # zero state A: ideal -a1 u = -0.2 V (no reference term), 0.998 of it plus 0.3 mV
+    assert f["sampler_tri_pct"] == pytest.approx(mc.sampler_tri_expected(), rel=1e-3)
+    assert 0.07 < f["sampler_tri_pct"] < 0.08
+    assert f["step_err_mv_13"] == pytest.approx(0.002 * 200 + 0.3, abs=1e-3)
+    # zero state D: ideal +0.1 V, short by 0.2 %
+    assert f["step_err_mv_9"] == pytest.approx(-0.002 * 100, abs=1e-3)
+
+
+def test_one_bit_record_prints_no_tri_figures(tmp_path):
+    rc, f, err = post(tmp_path, mc.settle_text())
+    assert rc == 0, err
+    assert "settle_tri_ns" not in f and "sampler_tri_pct" not in f and "settle_ns_9" not in f
+
+
+def test_tri_bad_input(tmp_path):
+    tri = tri_case()
+    words = tri.splitlines()[0].split()
+    drop = lambda text, col: "\n".join(" ".join(w for i, w in enumerate(line.split()) if i != col)
+                                       for line in text.splitlines()) + "\n"
+    post_fails(tmp_path, drop(tri, words.index("v(zero)")), "missing column")
+    post_fails(tmp_path, drop(tri, words.index("v(tri)")), "missing column")
+    lines = tri.splitlines()
+    post_fails(tmp_path, "\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n",
+               "not a number")
+    # TRI low: fourteen phases where the one-bit bench makes eight
+    post_fails(tmp_path, set_column(tri, 8, "0"), "the bench makes 8")
+    # the record cut inside the appended phases
+    cut_at = 520e-9 + 3 * mc.T_FAST + 12 * (mc.STRETCH + 11e-9) - 5e-9
+    short = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < cut_at]
+    post_fails(tmp_path, "\n".join(short) + "\n", "the bench makes 14 with tri = 1")
+    # ZERO never high: the appended phases read one-bit
+    post_fails(tmp_path, set_column(tri, 7, "0"), "phases after the one-bit pattern")
+    # ZERO high through a one-bit phase of the pattern
+    first = 520e-9 + 3 * mc.T_FAST
+    post_fails(tmp_path, set_column(tri, 7, "1.8", (first, first + 2 * (mc.STRETCH + 11e-9))),
+               "ZERO is high in a one-bit phase")

@@ -166,22 +166,32 @@ def write_wake():
 # -a1 (u - v) plus a planted residual, as final + (initial - final) exp(-(t - ts)/tau) from ts,
 # the p2 rising edge. The residuals on D and the last C (+0.2 mV each, ideals +0.3 and -0.3 V)
 # are orthogonal to the ideals, so the fitted gain is SETTLE_GAIN exactly.
+# The TRI record (v(tri) high; settle_text(tri=True), not written out for its size) goes on with
+# six phases in the bench's TRI pattern: D E F in the zero state (v(zero) high, ideal -a1 u), G
+# one-bit, A zero, B one-bit; the zero-state A carries +0.3 mV, and their slowest step (5 ns)
+# is slower than every one-bit step.
 SETTLE_PATTERN = [(0.4, 0), (-0.4, 1), (-0.15, 1), (0.15, 0), (0.0, 1), (0.8, 0), (0.0, 1),
                   (0.4, 0)]                                           # (u, BIT)
 SETTLE_TAUS = [3e-9, 4.5e-9, 2e-9, 3.5e-9, 2.5e-9, 4e-9, 3e-9, 2e-9]
 SETTLE_GAIN = 0.998
 SETTLE_RESIDUAL = [0, 0.2e-3, 0, 0, 0, 0, 0, 0.2e-3]
+TRI_PATTERN = [(-0.4, 1, 1), (-0.15, 1, 1), (0.15, 0, 1), (0.0, 1, 0), (0.8, 0, 1),
+               (0.0, 1, 0)]                                           # (u, BIT, ZERO)
+TRI_TAUS = [2e-9, 5e-9, 3e-9, 2.5e-9, 4e-9, 3e-9]
+TRI_RESIDUAL = [0, 0, 0, 0, 0.3e-3, 0]
 VREF = 0.8
 STRETCH = 500e-9
 
 
-def settle_ideal(u, bit):
-    return -0.25 * (u - (VREF if bit else -VREF))
+def settle_ideal(u, bit, zero=0):
+    return -0.25 * u if zero else -0.25 * (u - (VREF if bit else -VREF))
 
 
-def write_settle():
-    def row(t, p2, rst, outd, u=0.0, bit=0):
-        return (t, p2, rst, outd, u, VREF, VDD if bit else 0.0)
+def settle_text(tri=False, tri_taus=TRI_TAUS):
+    """The settle case as text: the one-bit record, or with tri the TRI record."""
+    def row(t, p2, rst, outd, u=0.0, bit=0, zero=0):
+        return (t, p2, rst, outd, u, VREF, VDD if bit else 0.0, VDD if zero else 0.0,
+                VDD if tri else 0.0)
 
     rows = [row(0.0, 0.0, VDD, 0.0), row(1e-9, VDD, VDD, 0.0), row(STRETCH + 1e-9, VDD, VDD, 0.0),
             row(STRETCH + 1.1e-9, 0.0, VDD, 0.0)]
@@ -194,20 +204,32 @@ def write_settle():
                  row(t + 20.2e-9, VDD, 0.0, v + 0.05), row(t + 50e-9, VDD, 0.0, v + 0.05),
                  row(t + 50.2e-9, 0.0, 0.0, v)]
         t += T_FAST
-    for (u, bit), tau, extra in zip(SETTLE_PATTERN, SETTLE_TAUS, SETTLE_RESIDUAL):
-        initial, final = v, v + SETTLE_GAIN * settle_ideal(u, bit) + extra
+    steps = [(u, bit, 0, tau, extra)
+             for (u, bit), tau, extra in zip(SETTLE_PATTERN, SETTLE_TAUS, SETTLE_RESIDUAL)]
+    if tri:
+        steps += [(u, bit, zero, tau, extra)
+                  for (u, bit, zero), tau, extra in zip(TRI_PATTERN, tri_taus, TRI_RESIDUAL)]
+    for u, bit, zero, tau, extra in steps:
+        initial, final = v, v + SETTLE_GAIN * settle_ideal(u, bit, zero) + extra
         ts = t + 1e-9
-        rows += [row(t, 0.0, 0.0, initial, u, bit), row(ts - 0.1e-9, 0.0, 0.0, initial, u, bit),
-                 row(ts, VDD / 2, 0.0, initial, u, bit)]
+        rows += [row(t, 0.0, 0.0, initial, u, bit, zero),
+                 row(ts - 0.1e-9, 0.0, 0.0, initial, u, bit, zero),
+                 row(ts, VDD / 2, 0.0, initial, u, bit, zero)]
         for x in list(np.arange(0.5e-9, 40e-9, 0.5e-9)) + list(np.arange(40e-9, STRETCH, 20e-9)):
             rows.append(row(ts + x, VDD, 0.0, final + (initial - final) * math.exp(-x / tau), u,
-                            bit))
+                            bit, zero))
         v = final + (initial - final) * math.exp(-STRETCH / tau)
-        rows += [row(ts + STRETCH, VDD / 2, 0.0, v, u, bit),
-                 row(ts + STRETCH + 0.1e-9, 0.0, 0.0, v, u, bit)]
+        rows += [row(ts + STRETCH, VDD / 2, 0.0, v, u, bit, zero),
+                 row(ts + STRETCH + 0.1e-9, 0.0, 0.0, v, u, bit, zero)]
         t = ts + STRETCH + 10e-9
     rows += [row(t, 0.0, 0.0, v), row(t + 1e-9, VDD, 0.0, v), row(t + 400e-9, VDD, 0.0, v)]  # open
-    _write("settle_exp.txt", ["time", "v(p2)", "v(rst)", "outd", "u", "vref", "v(bit)"], rows)
+    names = ["time", "v(p2)", "v(rst)", "outd", "u", "vref", "v(bit)", "v(zero)", "v(tri)"]
+    lines = [" ".join(names)] + [" ".join(f"{x:.9g}" for x in r) for r in rows]
+    return "\n".join(lines) + "\n"
+
+
+def write_settle():
+    (HERE / "settle_exp.txt").write_text(settle_text())
 
 
 def settle_expected():
@@ -218,6 +240,11 @@ def settle_expected():
 def sampler_expected():
     """sampler_pct: 0.2 mV against the largest move, SETTLE_GAIN x 0.4 V."""
     return 100 * 0.2e-3 / (SETTLE_GAIN * 0.4)
+
+
+def sampler_tri_expected():
+    """sampler_tri_pct: 0.3 mV against the largest one-bit move, SETTLE_GAIN x 0.4 V."""
+    return 100 * 0.3e-3 / (SETTLE_GAIN * 0.4)
 
 
 # ---- pd: 1 mA while running, PD high from 7 us; 0.2 uA from 7 us, then a ramp from 9.5 us to
