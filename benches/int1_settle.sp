@@ -5,8 +5,8 @@
 * E 0.85/1.0 1, F 1.0/0.85 0, G 0.9/0.9 1. E and F sample 0.85-1.0 V per side from the plate's
 * previous reference level (VREFP on one side, VREFN on the other); B and G sample 0.9 V from
 * both. The pattern sums to zero, so int1 stays within its swing.
-* With tri = 1 six cycles follow the 24, the pattern going on: D, E, F and A in the zero state
-* (ZERO, no reference charge), G and B one-bit again after the short.
+* Six cycles follow the 24, the pattern going on: D, E, F and A in the zero state (ZERO, no
+* reference charge), G and B one-bit again after the short. One run gives both sets of figures.
 .include cells/integ1.spice
 .include cells/integ2.spice
 .param thalf = {(0.5/14.08e6)*(1 + 7*lp)}
@@ -15,6 +15,8 @@
 .param thigh = {thalf}
 .param tper  = {ts}
 .include benches/sources.inc
+* the zero-state cycles in every run (the bench drives ZERO itself; a later tri = 0 drops them)
+.param tri = 1
 
 * The settling tail was integrated wrongly at loose time-step control (trtol = 20), and the
 * default reltol (1e-3 of a 0.9 V node) leaves sub-mV errors in the sampler figure.
