@@ -570,3 +570,27 @@ The table below gives the estimate against ideal at each level, in % FS.
   5.046, with --timing); the same bench without the choice compared 575 outputs. Fix: the choice
   is made at compile time (`-DSTREAMS=0|1|2`, make decim TRI=0|1; both by default, as CI runs
   it): 290 outputs with TRI=0, 285 (284 of three levels) with TRI=1, 575 with both, 0 failures.
+
+## Three-level mode
+
+- **The reference switch's resistance was written as about 260 ohm.** The refsw comment gave the
+  PMOS 16/0.15 that figure at ss_cold; a DC sweep of the schematic reads 0.57 kOhm at VREFP and
+  the NMOS 6/0.15 0.32 kOhm at VREFN. Fix: the comment carries the measured figures, which are
+  also the bar for the zero-state short.
+- **The first zero-state short was weaker than the reference path.** An LVT transmission gate
+  of 16/16 um read 1.32 kOhm at 0.9 V at ss_cold: at 1.62 V neither device is far above its
+  threshold at mid-rail. 24/24 read 0.88 kOhm. Fix: NMOS 24/0.15 and PMOS 32/0.35, worst
+  0.72 kOhm over 0.4-1.4 V at ss_cold (extracted refsw), against 0.57 + 0.32 kOhm for the one-bit
+  path. Its channel charge lands within 0.021 fC alike on both plates (-2.02/-2.00 fC at tt,
+  1 pF per plate), and it is off 0.03-0.16 ns after P2D falls, 2.6 ns before P1D rises.
+- **int1_settle in TRI = 1 as a second run per corner.** Six zero-state cycles appended under a
+  tri parameter made every corner run the bench twice, 14 CPU-minutes more in integ1.toml alone.
+  Fix: the deck always appends them (it drives ZERO itself), and one run gives the one-bit
+  figures of the first 24 cycles, unchanged, and the zero-state figures of the last six.
+- **A post script reading its mode from the row's parameter** would follow the environment, not
+  the record. Fix: the bench writes v(tri) beside the data and the post script reads it there.
+- **`tri` is a SystemVerilog keyword.** The model's port and the model bench's plusarg variable
+  were first named tri, and Verilator stopped with a syntax error. Fix: tri_i and tri_arg.
+- **The peak at the edge of the grid with low thresholds.** With 37/-37 mV and no noise the
+  three-level peak falls at -6 dBFS, the lowest amplitude of the bench's grid, so those
+  sensitivity figures (make thresholds) are lower bounds.
