@@ -14,7 +14,10 @@ bottom-plate sampling on MIM capacitors (Cs1 = 1 pF, Ci1 = 4 pF; a1 = b1 = 1/4, 
 b2 = 1/4), two-stage Miller OTAs with pfet_01v8_lvt inputs and switched-capacitor common-mode
 loops (virtual ground 0.6 V, outputs 0.9 V), a StrongARM quantizer with an SR latch, one-bit
 reference switches, a non-overlapping two-phase generator with power-down gating, and a
-segmented mirror bias.
+segmented mirror bias. Beyond the specification, a pin (TRI) selects a three-level quantizer on
+the same loop: two threshold latches at about +-vref/16 add the level 0 (pin ZERO), for which
+the reference switches short each DAC capacitor's plates instead of charging them. The
+specification's rows are all judged with TRI = 0.
 
 ```
              CLK ─►┌──────────┐ P1 P1D P2 P2D (+ complements), RST (held 16/8 clocks after PD)
@@ -22,17 +25,19 @@ segmented mirror bias.
                    └──────────┘              │                  │              │
  VINP/VINN ─►┌─integ1──────────────┐  ┌─integ2──────────────┐ ┌─quantizer──────┐
    (0.9 V CM)│ int1_sw + int1_caps │─►│ int2_sw + int2_caps │►│ StrongARM + SR │─► BIT, BITB
-             │ ota + cmfb   refsw  │  │ ota + cmfb   refsw  │ └────────────────┘   │
-             └───────▲─────────────┘  └───────▲─────────────┘                      │
- VREFP/VREFN ────────┴────────────────────────┴──────────── DAC level chosen by BIT ◄┘
+             │ ota + cmfb   refsw  │  │ ota + cmfb   refsw  │ │ TRI: two more  │─► ZERO
+             └───────▲─────────────┘  └───────▲─────────────┘ │ latches at +-T │   │
+                     │                        │               └────────────────┘   │
+ VREFP/VREFN ────────┴────────────────────────┴─── DAC level chosen by BIT, ZERO ◄──┘
  IBIAS, LP, PD ─►┌──────┐ VBP / VBPX: 1 + 7 segments of every PMOS current source
                  │ bias │ (VBPX parked at VDDA in low-power mode and in power-down)
                  └──────┘
 ```
 
 Top cell `sdm` (cells/sdm.spice) ports: VDDA VSSA VDDD VSSD VINP VINN VREFP VREFN VCMI VCMO IBIAS
-CLK LP PD BIT BITB VDDT1 VDDT2. VDDT1/VDDT2 are the OTA tails' supply pins: tie them to VDDA; they
-are separate so that the tail currents can be measured. LP changes only while PD = 1.
+CLK LP PD TRI BIT BITB ZERO VDDT1 VDDT2. VDDT1/VDDT2 are the OTA tails' supply pins: tie them to
+VDDA; they are separate so that the tail currents can be measured. LP and TRI change only while
+PD = 1. The output level is y = ZERO ? 0 : (BIT ? +1 : -1); with TRI = 0, ZERO stays 0.
 
 ## 1. Results
 
