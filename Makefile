@@ -99,11 +99,11 @@ CROSS := benches/crossings.toml
 CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
 LEVELS := -0.75,-0.5,-0.25,0,0.25,0.5,0.75
 
-# benches by mode: int1_settle is a fast-mode row, quantizer_tb and switch_ron have no mode
+# benches by mode: int1_settle is a fast-mode row; the quantizer benches and switch_ron have no mode
 crossings:
 	@mkdir -p build/sim
 	@for c in $(CROSSINGS); do \
-	  signoff sim $(CROSS) quantizer_tb switch_ron --corner $$c --schematic -j 2 \
+	  signoff sim $(CROSS) quantizer_tb quantizer_tri_tb switch_ron --corner $$c --schematic -j 2 \
 	    --out build/sim/crossings-$$c > build/sim/crossings-$$c.log 2>&1; \
 	  signoff sim $(CROSS) phase_gen_tb ota1_ac ota2_ac int1_settle wake --corner $$c --at lp=0 \
 	    --schematic -j 2 --out build/sim/crossings-$$c-fast > build/sim/crossings-$$c-fast.log 2>&1; \

@@ -180,6 +180,7 @@ def bench_deck(workdir, bench, lp=None, tag=None, params=None):
 
 # ---- quantizer thresholds in TRI = 1 ----------------------------------------------------------
 THR_RANGE_MV = (5.0, 200.0)   # a threshold outside is no reading of the ratio network
+THR_NOMINAL_MV = 55.0          # vref/16, 10 % high: the design value, for TRI = 0 files only
 
 
 def read_thresholds(text):
@@ -341,7 +342,9 @@ def ota_noise_swing(workdir, which, mode, lp, fs):
 
 
 # ---- the whole chain --------------------------------------------------------------------------
-def derive(workdir, temp_c, modes=tuple(MODES)):
+def derive(workdir, temp_c, modes=tuple(MODES), tri=True):
+    """The model's parameters at this corner; tri = False leaves out the thresholds' bench and
+    writes their nominal value, for a run with TRI = 0, whose model does not read them."""
     out, params = {}, {}
     c = caps(workdir)
     out.update(c)
@@ -362,8 +365,11 @@ def derive(workdir, temp_c, modes=tuple(MODES)):
         raise MeasError("quantizer_tb: a 1 mV decision went wrong, the hysteresis is unknown")
     out.update(q_tdec_ns=need(q, "tdec_ns", "quantizer_tb"), q_hyst_mv=Q_HYST_MV,
                q_offset_mv=Q_OFFSET_MV, vos_mv=VOS_MV)
-    thr_p, thr_n = thresholds(workdir)
-    out.update(q_thr_p_mv=thr_p, q_thr_n_mv=thr_n)
+    if tri:
+        thr_p, thr_n = thresholds(workdir)
+        out.update(q_thr_p_mv=thr_p, q_thr_n_mv=thr_n)
+    else:
+        thr_p = thr_n = THR_NOMINAL_MV
 
     for mode, lp in MODES.items():
         if mode not in modes:

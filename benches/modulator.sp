@@ -2,8 +2,8 @@
 * ----------------------------------------------------------------------------------------------
 .param tclk  = {(1/14.08e6)*(1 + 7*lp)}
 .param tpd   = 0.3u
-* low-power mode runs only the cycles that its power figure needs; TRI = 1 runs 150 a half
-.param half  = {30 + (1 - lp)*(320 - 200*tri)}
+* low-power mode runs only the cycles that its power figure needs; TRI = 1 runs 100 a half
+.param half  = {30 + (1 - lp)*(320 - 250*tri)}
 .param tsw   = {tpd + half*tclk}
 .param tstop = {tpd + (2*half + 2)*tclk}
 .include benches/sdm_bench.inc

@@ -63,7 +63,8 @@ def model_agreement(workdir, transistor, tri):
     mdir = workdir / "model"
     mdir.mkdir(exist_ok=True)
     (mdir / ".spiceinit").write_text(model_bench.SPICEINIT)
-    _, params = model_bench.derive(mdir, float(model_bench.env("SIGNOFF_TEMP")), ("fast",))
+    _, params = model_bench.derive(mdir, float(model_bench.env("SIGNOFF_TEMP")), ("fast",),
+                                   tri=bool(tri))
     exe = model_run.build(mdir / "model_obj")
     model = model_dc.dc_estimates(exe, params["fast"], mdir, tri=tri)
     return {"model_err_pos_pct": model["err_pos_pct"], "model_err_neg_pct": model["err_neg_pct"],

@@ -6,7 +6,7 @@
 Fast mode, the record of benches/modulator.sp and meas/post_modulator.py: cycle 0 at the PD
 release, RST holds the loop for the first 16 clocks, +FS/2 for cycles 0..349 and -FS/2 for
 350..699 without a reset between; each half's triangular-weighted density over its cycles 50..349.
-With TRI = 1, 150 cycles a half counted from cycle 30, on the levels y.
+With TRI = 1, 100 cycles a half counted from cycle 20, on the levels y.
 """
 from pathlib import Path
 

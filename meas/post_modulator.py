@@ -6,8 +6,8 @@ from modulator.txt.
 
 Columns: time v(clk) v(pd) v(bit) ptot v(xdut.p1) v(xdut.rst) x2 irefp irefn v(zero). BIT and
 ZERO are sampled at each falling CLK edge after PD falls. Fast mode: cycles 0..349 at +FS/2 and
-350..699 at -FS/2, each half's density over its cycles 50..349; with TRI = 1 (SIGNOFF_TRI) 150
-cycles a half, counted from cycle 30. The density is of the levels y = ZERO ? 0 : +-1 in both
+350..699 at -FS/2, each half's density over its cycles 50..349; with TRI = 1 (SIGNOFF_TRI) 100
+cycles a half, counted from cycle 20. The density is of the levels y = ZERO ? 0 : +-1 in both
 modes; with TRI = 0 a ZERO decision is an error that zero_cycles shows. Low-power mode runs 30
 cycles a half for its power figures only. zero_cycles counts the ZERO decisions of both halves.
 Power and the mean current drawn from VREFP and VREFN (iref_p_ua, iref_n_ua, positive out of the
@@ -23,8 +23,8 @@ if __package__ in (None, ""):
 from meas import MeasError, bitdensity, clock, decisions, postenv, power, wavefile
 
 # cycles a half and settling cycles, by (lp, tri); benches/modulator.sp's `half` matches
-HALF = {(0, 0): 350, (1, 0): 30, (0, 1): 150, (1, 1): 30}
-SKIP = {(0, 0): 50, (1, 0): 10, (0, 1): 30, (1, 1): 10}
+HALF = {(0, 0): 350, (1, 0): 30, (0, 1): 100, (1, 1): 30}
+SKIP = {(0, 0): 50, (1, 0): 10, (0, 1): 20, (1, 1): 10}
 
 
 def main():

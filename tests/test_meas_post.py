@@ -87,16 +87,16 @@ def test_modulator_without_a_reference_current_or_zero(tmp_path, col):
 
 
 def test_modulator_tri_levels(tmp_path):
-    # TRI = 1: 150 cycles a half, density of y = ZERO ? 0 : +-1 over cycles 30..149, 180..299
+    # TRI = 1: 100 cycles a half, density of y = ZERO ? 0 : +-1 over cycles 20..99, 120..199
     y = np.where(mc.TRI_ZEROS > 0, 0.0, mc.TRI_SIGNS)
-    d_pos, d_neg = density(y[30:150], tri=True), density(y[180:300], tri=True)
+    d_pos, d_neg = density(y[20:100], tri=True), density(y[120:200], tri=True)
     rc, f, err = run("modulator", tmp_path, mc.modulator_tri_case(), SIGNOFF_TRI="1")
     assert rc == 0, err
     assert f["d_pos"] == pytest.approx(d_pos, rel=1e-6) and 0.49 < d_pos < 0.51
     assert f["d_neg"] == pytest.approx(d_neg, rel=1e-6) and -0.51 < d_neg < -0.49
-    assert f["zero_cycles"] == mc.TRI_ZEROS.sum() > 50
+    assert f["zero_cycles"] == mc.TRI_ZEROS.sum() > 40
     # the same record read as one bit (ZERO ignored) would miss by far more
-    assert abs(density(mc.TRI_SIGNS[30:150]) - 0.5) > 0.1
+    assert abs(density(mc.TRI_SIGNS[20:100]) - 0.5) > 0.1
 
 
 def test_modulator_one_bit_counts_zero(tmp_path):

@@ -130,8 +130,8 @@ def with_references(text, zeros=()):
     return "\n".join(out) + "\n"
 
 
-# ---- modulator with TRI = 1: 150 cycles a half of the three-level loop, made when read
-TRI_INPUTS = [0.5] * 150 + [-0.5] * 150
+# ---- modulator with TRI = 1: 100 cycles a half of the three-level loop, made when read
+TRI_INPUTS = [0.5] * 100 + [-0.5] * 100
 TRI_SIGNS, TRI_ZEROS = ideal_tri_loop(TRI_INPUTS)
 
 
