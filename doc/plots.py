@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------------------------
 """Datasheet curves into doc/, from run folders of the benches.
 
-  --model DIR   meas/sndr_plot.py's output folder, both modes: sndr_MODE_spectrum.png,
-                sndr_MODE_amplitude.png
+  --model DIR   meas/sndr_plot.py's output folder, both modes and fast mode with TRI = 1:
+                sndr_MODE[_tri]_spectrum.png, sndr_MODE[_tri]_amplitude.png
   --tones DIR   a meas/tone_sweep.py output folder: tone_sweep.png
   --settle DIR  an int1_settle run: int1_settle.png, int1's output around one stretched p2 step
   --wake DIR    a wake run: wake.png, tail currents and integrator common modes after PD falls
@@ -67,20 +67,26 @@ def two_panels():
 
 
 # ---- (a) model spectrum and SNDR against amplitude --------------------------------------------
+# both modes with TRI = 0, and fast mode with TRI = 1 (sndr_plot.py --tri 1: files MODE_tri)
+MODEL_RUNS = [("fast", 0), ("low", 0), ("fast", 1)]
+
+
 def model_plots(folder, out):
     pngs = []
-    for mode, tone in model_run.TONES.items():
-        corner = sndr_plot.read_corner(Path(folder) / f"sndr_{mode}.txt")
-        grid, wide = sndr_plot.read_rows(Path(folder) / f"sndr_{mode}.txt")
+    for mode, tri in MODEL_RUNS:
+        tone = model_run.TONES[mode]
+        name = f"{mode}_tri" if tri else mode
+        corner = sndr_plot.read_corner(Path(folder) / f"sndr_{name}.txt")
+        grid, wide = sndr_plot.read_rows(Path(folder) / f"sndr_{name}.txt")
         best, at = sndr_plot.peak_of(grid)
-        bits = read_bits(sndr_plot.bits_file(Path(folder) / f"sndr_{mode}", tone["bin"], at))
+        bits = read_bits(sndr_plot.bits_file(Path(folder) / f"sndr_{name}", tone["bin"], at))
         pngs.append(sndr_plot.plot_spectrum(
             bits, tone["fs"], model_run.OSR, tone["bin"], best, at,
-            sndr_plot.run_title("Output spectrum", mode, corner),
-            Path(out) / f"sndr_{mode}_spectrum.png", PNG_MAX_KB))
+            sndr_plot.run_title("Output spectrum", mode, corner, tri),
+            Path(out) / f"sndr_{name}_spectrum.png", PNG_MAX_KB))
         pngs.append(sndr_plot.plot_amplitude(
-            grid, wide, sndr_plot.run_title("SNDR against amplitude", mode, corner),
-            Path(out) / f"sndr_{mode}_amplitude.png", PNG_MAX_KB))
+            grid, wide, sndr_plot.run_title("SNDR against amplitude", mode, corner, tri),
+            Path(out) / f"sndr_{name}_amplitude.png", PNG_MAX_KB))
     return pngs
 
 
