@@ -47,12 +47,20 @@ Rn srcn inn 500
 Cp inp 0 1p
 Cn inn 0 1p
 
+* one-bit mode: TRI = 0, references and common mode as the modulator's bench sources
+Vtri tri   0 0
+Vrp  vrefp 0 1.3
+Vrn  vrefn 0 0.5
+Vcm  vcmo  0 0.9
+
 * the quantizer on its own supply source, to read its current
 Vddq vddq 0 {vdd}
-Xq inp inn p1 bit bitb vddq 0 quantizer
+Xq inp inn p1 tri p2 p2b p2d p2db vrefp vrefn vcmo bit bitb zero zerob vddq 0 quantizer
 * reference-switch logic of two integrators, plus a pin
-Cb  bit  0 50f
-Cbb bitb 0 50f
+Cb  bit   0 50f
+Cbb bitb  0 50f
+Cz  zero  0 50f
+Czb zerob 0 50f
 
 .tran 0.01n {7.2*tper+1.2u} 0 0.05n
 

@@ -7,7 +7,8 @@
 .include cells/integ2.spice
 .include cells/sdm.spice
 .include benches/sources.inc
-XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcmi vcmo ibias clk lp pd bit bitb vddt1 vddt2 sdm
+XDUT vdda 0 vddd 0 vinp vinn vrefp vrefn vcmi vcmo ibias clk lp pd tri bit bitb zero vddt1 vddt2
++ sdm
 CBIT  bit  0 20f
 CBITB bitb 0 20f
 

@@ -29,3 +29,5 @@ VSIB ibias_s ibias 0
 VCK ck_s 0 pulse(0 {vdd} 0 1n 1n {thigh-1n} {tper})
 RCK ck_s clk 50
 VLP lp 0 {lp*vdd}
+.param tri = 0
+VTRI tri 0 {tri*vdd}
