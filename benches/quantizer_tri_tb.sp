@@ -5,8 +5,9 @@ quantizer three-level bench: thresholds by bisection, decision time, zero and si
 * TRI = 1, fast mode (T = 71 ns), clocked and loaded as in the quantizer bench. The differential
 * input x holds level k of the sources VL0..VL10 during evaluation k (at 0.5T + kT), each level
 * from kT + 0.2T with 1 ns ramps; common mode 0.9 V.
-* Thresholds: bisection over 0..200 mV, nine short runs of two evaluations (+probe for the
-* positive threshold, -probe for the negative), read on ZERO; 200 mV / 2^9 = 0.39 mV. 
+* Thresholds: bisection over 20..120 mV, eight short runs of two evaluations (+probe for the
+* positive threshold, -probe for the negative), read on ZERO; 100 mV / 2^8 = 0.39 mV. A first
+* run holds each threshold under 120 mV; one outside the window prints no figure.
 * Last run, eleven evaluations: +0.7 V, Tp-1m, Tp+1m, Tp-1m, -0.7 V, -Tn+1m, -Tn-1m, -Tn+1m,
 * 0, +2Tp, -2Tn; each of evaluations 1-3 and 5-7 flips ZERO and gives a decision time, the
 * first of each three after a 0.7 V decision of the other state. After evaluation 10 the phase
@@ -220,6 +221,7 @@ let tr2 = 11.2*tper + 0.25e-6
 meas tran ir avg i(vddq) from=$&tr1 to=$&tr2
 let idd_static_na = -ir*1e9
 * a threshold outside the window, or a missed step at 1 mV, prints no figure: the row fails
+* (an echoed "error:" voids the run)
 if $found_p and $below_p
   echo "thr_p_mv = $&thr_p_mv"
 else
