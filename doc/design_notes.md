@@ -594,3 +594,34 @@ The table below gives the estimate against ideal at each level, in % FS.
 - **The peak at the edge of the grid with low thresholds.** With 37/-37 mV and no noise the
   three-level peak falls at -6 dBFS, the lowest amplitude of the bench's grid, so those
   sensitivity figures (make thresholds) are lower bounds.
+- **The reference step of the threshold latches was too slow.** With 1 um plate switches and
+  0.84/0.3 control gates the step was still settling when P1 rose, so the first and later
+  evaluations differed by more than 1 mV and decisions at T +- 1 mV went wrong
+  (quantizer_tri_tb, schematic). Fix: 4 um switches and 2/4 um control gates at L = 0.15.
+- **Incomplete reset of the reference nodes.** 1 um switches at mid-rail left 0.4-0.8 mV of the
+  last decision at tt; regular-Vt 4 um switches still kept more than 1 mV at ss_cold. Fix: LVT
+  switches (nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 4/0.35).
+- **A floating tail made the reference step depend on history.** The step read 56.8, 55.8 and
+  53.9 mV on successive cycles: the reference gates sat near threshold, where their capacitance
+  moves. Fix: a tail precharge PMOS in each threshold latch, enabled only with TRI = 1.
+- **The MIM edge term moved the ratio with the corners.** A 3.79 um step capacitor against a
+  19.85 um one shifted the ratio by about 4 %, and the thresholds ran 55.7-62.7 mV over the
+  corners. Fix: one unit for both (1 unit of step, 28 units to VSSD).
+- **Threshold latch mismatch.** 2/0.15 cross pairs with 12/2 inputs gave sigma 2.5-3.3 mV at tt
+  over 10 samples; 4/1 cross pairs with 24/2 inputs decided in up to 11 ns at ss_cold. Fix: 16/2
+  inputs (32 um2) with 8/0.3 cross pairs: sigma 1.645 mV (positive) and 1.450 mV (negative)
+  against 1.667 mV (3 sigma 5 mV), decision 2.43 ns at ss_cold. The positive threshold passes
+  with 1 % of margin on these ten seeds.
+- **What is left of the corner spread is a kick term.** The tails' kick leaves the reference
+  gates 2-30 mV above the inputs' common mode, which adds 2.5 % (ff_cold) to 9 % (ss_hot) to the
+  51.3-52.4 mV that the capacitor step gives: 52.6-56.9 mV over the corners.
+- **L = 0.3 in the threshold latches' logic decided in 3.3 ns at ss_cold.** Fix: that logic at
+  L = 0.15. The cost is leakage with TRI = 0: the quantizer's static current at ss_hot rose from
+  1.0 nA to 61 nA (threshold latches 27 nA, ZERO decode 16 nA, clock gate 7.6 nA, reference-step
+  gates 7.6 nA), within its 100 nA row but against the power-down budget at 125 C (K3).
+- **The threshold bench stopped with KLU in power-down** ("timestep too small" at the gated
+  clock node, ss_cold and ff_cold, every node static). Fix: the sparse solver in that deck.
+- **The gate load on int2's output.** The quantizer's input capacitance per side with TRI = 1 is
+  0.103-0.107 pF with the latches in reset and 0.49-0.50 pF while they evaluate (.ac, schematic,
+  tt), over the 0.1 pF that the OTA2 bench carried. Fix: the bench carries 0.6 pF; ota2_pm at
+  ss_hot, fast, moved from 88.5 to 83.3 deg and its loop UGF from 40.5 to 39.5 MHz.
