@@ -182,21 +182,27 @@ then `signoff run` on every configuration in signoff/. Other targets are listed 
 | make pex CORNER=... | int1_settle on the extracted integ1 |
 | make leaves | the drawn leaves extracted with parallel fingers merged (build/leaves/) |
 | make refsweep [CORNER=ss_hot] | int1_settle on the extracted integ1 against the reference source, 5-50 ohm (outside CI) |
-| make sndr MODE=... CORNER=... | the model at that corner: spectrum and SNDR against amplitude (PNG) |
+| make tran MODE=... CORNER=... TRI=0\|1 | the whole modulator on transistors at +-FS/2; TRI=1 runs the three-level bench (modulator_tri) |
+| make sndr MODE=... CORNER=... TRI=0\|1 | the model at that corner: spectrum and SNDR against amplitude (PNG), one bit or three levels |
 | make sweep CORNER=... | the model's peak SNDR at each of the 14 test tones (table, PNG) |
 | make finegrid CORNER=... | the model's peak SNDR at the fixed tone on a 0.1 dB grid, ideal and corner parameters, three seeds |
 | make attempts | the SNDR rows' three attempts on the model, both modes, every corner (the tables of doc/attempts/) |
 | make thresholds CORNER=... THR="P,N ..." [MODE=...] | the model in TRI = 1 at given quantizer thresholds (mV), beside the bench's own |
 | make noisetable | the noise at int1 by source at tt and ss_hot, both modes, and the TRI = 1 SNDR without OTA1's flicker |
-| make decim | the decimator's bench (Verilator, the model's one-bit and three-level streams) and reset test (Icarus) |
+| make decim [TRI=0\|1] | the decimator's bench (Verilator, the model's one-bit and three-level streams, or one mode's with TRI) and reset test (Icarus) |
 | make flow | the decimator through the stock flow, slack at slow and fast, violations |
 | make crossings | each block's shortest bench at the crossings (outside CI) |
-| make dcsweep CORNER=... | the whole modulator at seven DC levels (outside CI) |
+| make dcsweep CORNER=... [TRI=1] [VICM=0.8] | the whole modulator at seven DC levels, at an input common mode (outside CI) |
 | make test | the measurement tests |
 
-MODE is fast or low; CORNER is one of the specification's corners (tt, ss_hot, ss_cold,
-ff_cold). A wrong name stops with a message that lists the valid ones. `make sndr` exits
-non-zero while the SNDR rows are unmet, after drawing its plots.
+MODE is fast or low, TRI is 0 or 1, and CORNER is one of the specification's corners (tt,
+ss_hot, ss_cold, ff_cold). A wrong value stops with a message that lists the valid ones. The
+targets of one run (tran, wake, settle, ota, pd, sndr) print the run's figures and the rows of
+its own mode as `signoff sim` judged them (meas/sim_rows.py), and end with status 0 once the run
+has completed; a row not measured, or no row at all, ends with status 1. `signoff sim` also
+judges the other mode's rows on a run (a low-power power row on a fast-mode run); those are left
+out, with a count. A row's verdict is `signoff run`'s, and an unmet row (the one-bit SNDR rows)
+is printed as missed without changing the status.
 
 ## 4. signoff
 
