@@ -3,8 +3,9 @@
 ## 1. Description
 
 sdm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on
-SKY130 1.8 V devices, for the telemetry path of a power-management chip. It converts rail voltages
-and sense-resistor currents in bursts and is powered down between them. Two modes are selected by
+SKY130 1.8 V devices, for the telemetry path of a power-management chip, with a three-level mode
+beyond the specification (pin TRI, section 8). It converts rail voltages and sense-resistor
+currents in bursts and is powered down between them. Two modes are selected by
 pin: fast (14.08 MHz clock, 80 kHz band, OSR 88) and low power (1.76 MHz, 10 kHz, every bias current
 cut to one eighth). Every bias line is cut into eight segments, so a mode change scales current and
 gate capacitance together, and a reset hold after power-down release starts both common-mode loops
@@ -17,8 +18,9 @@ decimator by 88 (rtl/decim_sinc3.sv) turns the bitstream into 21-bit words.
 
 ```
             CLK, PD, LP ─► phase_gen ─► P1 P1D P2 P2D, RST
- VINP/VINN ─► integ1 ─► integ2 ─► quantizer ─► BIT/BITB ─► decim_sinc3 ─► DOUT[20:0], STB, VALID
- VREFP/VREFN ─► refsw (in each integrator, level chosen by BIT)
+ VINP/VINN ─► integ1 ─► integ2 ─► quantizer ─► BIT/BITB, ZERO ─► decim_sinc3 ─► DOUT[20:0], STB, VALID
+ VREFP/VREFN ─► refsw (in each integrator, level chosen by BIT, or the plates shorted by ZERO)
+ TRI ─► quantizer (two threshold latches at about +-vref/16)
  IBIAS, LP, PD ─► bias ─► VBP/VBPX (1 + 7 segments of every PMOS source)
 ```
 
@@ -38,7 +40,9 @@ The analog macro `sdm` (cells/sdm.spice) has the pins below.
 | CLK | input | 14.08 MHz (LP = 0) or 1.76 MHz (LP = 1) |
 | LP | input | low-power mode; change only while PD = 1 |
 | PD | input | power-down, active high |
+| TRI | input | three-level mode (section 8); change only while PD = 1; tie low for the specified loop |
 | BIT, BITB | output | bitstream, valid from the rising CLK edge after each decision |
+| ZERO | output | level 0 of the three-level mode, valid with BIT; 0 while TRI = 0 |
 
 The decimator `decim_sinc3` has the ports below.
 
@@ -47,6 +51,7 @@ The decimator `decim_sinc3` has the ports below.
 | CLK | input | the modulator's clock |
 | PD | input | synchronous reset, active high |
 | BIT | input | the modulator's BIT (1 counts +1, 0 counts -1) |
+| ZERO | input | the modulator's ZERO (1 counts 0, whatever BIT is); tie low with TRI = 0 |
 | DOUT[20:0] | output | two's complement; a constant +1 input reads +88^3 = 681472 |
 | STB | output | high for one clock with each new DOUT, every 88 clocks |
 | VALID | output | asserted with the third output after PD falls, then held |
