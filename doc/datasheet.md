@@ -125,30 +125,31 @@ modes that the row names; limits are the specification's.
 | OTA1 DC gain | >= 60 | 65.3 | 69.7 | 71.0 | dB | extracted |
 | OTA1 phase margin | >= 55 | 60.8 | 65.4 | 82.1 | deg | extracted |
 | OTA1 common-mode margin | >= 45 | 55.8 | 80.6 | 88.1 | deg | extracted |
-| int1 settling to 0.1 % | <= 30 | 17.3 | 21.3 | 25.5 | ns | extracted |
-| int1 sampled-charge residual | | 0.0032 | 0.0038 | 0.0112 | % | extracted |
+| int1 settling to 0.1 % | <= 30 | 17.4 | 21.4 | 25.6 | ns | extracted |
+| int1 sampled-charge residual | | 0.0034 | 0.0035 | 0.0088 | % | extracted |
 | wake, fast mode | <= 1 | | 0.41 | 0.48 | us | extracted leaves |
 | wake, low-power mode | <= 4 | 0.84 | 1.40 | 1.40 | us | extracted leaves |
 | DC error at +-FS/2, fast | <= 1 | | 0.013 | 0.022 | % FS | extracted leaves |
-| power, fast mode | <= 4.6 | | 1.95 | | mW | extracted leaves |
+| power, fast mode | <= 4.6 | | 1.96 | | mW | extracted leaves |
 | power, low-power mode | <= 0.6 | | 0.281 | | mW | extracted leaves |
-| analog power-down current | <= 1 | | 0.130 | | uA | extracted leaves |
-| peak SNDR, fast mode | >= 78 | 75.9 | 75.9 | 76.3 | dB | model, unmet |
-| peak SNDR, low-power mode | >= 78 | 75.7 | 75.7 | 76.2 | dB | model, unmet |
-| model against transistors, DC at +-FS/2 | <= 0.5 | 0.009 | 0.009 | 0.018 | % FS | model and extracted leaves |
-| offset under mismatch, 3 sigma (10 samples) | | -10.1 | | +10.6 | mV | extracted leaves |
+| analog power-down current | <= 1 | | 0.132 | | uA | extracted leaves |
+| peak SNDR, fast mode | >= 78 | 75.9 | 75.9 | 76.6 | dB | model, unmet |
+| peak SNDR, low-power mode | >= 78 | 75.7 | 75.7 | 76.4 | dB | model, unmet |
+| model against transistors, DC at +-FS/2 | <= 0.5 | 0.009 | 0.009 | 0.035 | % FS | model and extracted leaves |
+| offset under mismatch, 3 sigma (10 samples) | | -11.0 | | +11.6 | mV | extracted leaves |
 
 The model's noise at each integrator is an estimate from .noise with flicker and from kT/C, so
 the SNDR figures carry that estimate. The SNDR rows are unmet after three attempts, each with
 its figures in both modes at every corner in its own record (doc/attempts/), and the rows stand
-in the pending list of the sign-off as unmet and recorded as out of reach. The offset figure is reported before any trim and binds nothing; nine of
-its ten samples lie within 4.4 mV and one reads 7.5 mV.
+in the pending list of the sign-off as unmet and recorded as out of reach. The offset figure is
+reported before any trim and binds nothing. The integrator figures are those of the extracted
+integ1 in the same run; its sign-off configuration reads them.
 
 ## 6. Modes, power-down and wake
 
-LP selects the mode and may change only while PD = 1. While PD = 1 every bias segment is off, the
+LP selects the mode and TRI the quantizer (section 8); both may change only while PD = 1. While PD = 1 every bias segment is off, the
 OTA outputs and the common-mode nodes are parked, the phase generator holds its phases low and the
-analog blocks draw 0.130 uA at tt (extracted leaves, pd bench; 19.7 uA at ff and 125 C, leakage). After PD
+analog blocks draw 0.132 uA at tt (extracted leaves, pd bench; 23.7 uA at ff and 125 C, leakage). After PD
 falls, the phase generator holds RST for 16 clocks in fast mode and 8 in low-power mode, during
 which the integrators are held at their common mode. Every OTA tail is within 2 % of its final
 current 0.48 us after release in fast mode and 1.40 us in low-power mode at the worst corner
@@ -164,13 +165,64 @@ release. The figures below come from the decimator's own benches (make decim, ma
 
 | figure | value |
 |---|---|
-| outputs against a direct convolution of the model's bitstream | 290, 0 failures |
+| outputs against a direct convolution of the model's levels (one bit and three levels) | 575 (284 of three levels), 0 failures |
 | unknown bits on DOUT, STB and VALID after reset (Icarus) | 0 |
-| setup slack, slow / fast (sky130hd, 70 ns clock, 5 % derate) | 48.7 / 53.6 ns |
-| hold slack, slow / fast | 0.82 / 0.23 ns |
+| setup slack, slow / fast (sky130hd, 70 ns clock, 5 % derate) | 50.0 / 54.1 ns |
+| hold slack, slow / fast | 0.49 / 0.11 ns |
 | routing and antenna violations | 0 |
 
-## 8. Typical performance curves
+## 8. Three-level mode
+
+TRI = 1 selects a three-level quantizer on the same loop and NTF. Every figure of the
+specification is stated with TRI = 0, and the specification's SNDR rows stay judged on the
+one-bit loop. The quantizer keeps its one-bit latch, whose decision is BIT in both modes, and
+adds two threshold latches that are clocked only while TRI = 1. ZERO is 1 when int2's output lies
+between the thresholds, and the level is y = ZERO ? 0 : (BIT ? +1 : -1). In the zero state no
+reference switch of a DAC closes and a transmission gate shorts its capacitor's two bottom
+plates, so the references give no charge and the level needs no element matching. Three latches
+were chosen over two whose thresholds switch with TRI so that the one-bit latch, and with it
+every row of the specification, carries no added switch, load or delay.
+
+Each threshold comes from a capacitor ratio to vref = VREFP - VREFN: the reference inputs of a
+four-input latch are reset to VCMO during p2 and stepped by vref times 1/29 at P2D's fall, so the
+threshold follows vref. It is aimed 10 % above vref/16 = 50 mV, where the loop loses least. The
+table below gives the quantizer's figures from its benches (quantizer_tri_tb and quantizer_tb,
+schematic) in the CI run of section 5; the offset is over ten mismatch samples at tt.
+
+| parameter | limit | min | typ (tt) | max | unit |
+|---|---|---|---|---|---|
+| threshold, positive and negative | 50-60 | 52.6 | 55.0 | 56.9 | mV |
+| threshold offset, 3 sigma (positive / negative) | <= 5 | | 4.93 / 4.35 | | mV |
+| decision time, threshold latches | <= 3 | 1.22 | 1.63 | 2.43 | ns |
+| zero at x2 = 0; sign at +-2T | 1 | 1 | 1 | 1 | |
+| static current, TRI = 1 / TRI = 0 | <= 100 | 3.6 / 0.43 | 7.6 / 3.7 | 78.2 / 61.3 | nA |
+| zero-state short, worst over 0.4-1.4 V (ss_cold, extracted refsw) | | | | 0.72 | kOhm |
+
+The quantizer's inputs load int2's output with 0.10 pF per side while the latches are reset
+and 0.50 pF while they evaluate (tt); the OTA2 figures of section 5 carry 0.6 pF. The table
+below gives the loop's figures in TRI = 1 from the same run: the model at every corner with the
+thresholds measured at that corner, and the whole modulator on transistors (extracted leaves).
+
+| parameter | limit | min | typ (tt) | max | unit | view |
+|---|---|---|---|---|---|---|
+| peak SNDR, fast mode | >= 78 (81 stretch) | 80.6 | 81.1 | 81.8 | dB | model |
+| peak SNDR, low-power mode | >= 78 (81 stretch) | 81.2 | 81.2 | 81.7 | dB | model |
+| DC error at +-FS/2, fast | <= 1 | 0.061 | 0.061 | 0.061 | % FS | extracted leaves |
+| model against transistors, DC at +-FS/2 | <= 0.5 | 0.061 | 0.061 | 0.061 | % FS | model and extracted leaves |
+| int1 settling to 0.1 %, zero-state cycles | <= 30 | 16.2 | 20.5 | 24.4 | ns | extracted leaves |
+| power, fast / low-power mode | <= 4.6 / 0.6 | | 2.00 / 0.287 | | mW | extracted leaves |
+
+The SNDR figures are the peak over the bench's grid of -6 to -2 dBFS, and in fast mode at tt the
+peak falls at -2 dBFS, the grid's top, so they bound the peak from below. The noise at int1 is
+the estimate of section 5 (280 uV a clock at tt); without it the three-level loop reads about
+86 dB, and without OTA1's flicker about 83 dB (design notes). The transistor runs read the same
+triangular estimate over 80 cycles a half: on the ideal three-level loop it reads 0.0000 % FS,
+and its step is one level in its first or last weight (0.061 % FS), which every corner shows. The
+decimator takes ZERO beside BIT and counts y; a constant level reads 0 or +-88^3 in either mode.
+With the worst of the ten threshold samples (51.8 mV positive, 52.6 mV negative) the model at tt
+reads 81.2 dB fast and 81.1 dB low.
+
+## 9. Typical performance curves
 
 The curves below are drawn by doc/plots.py from the runs named in each title.
 
@@ -178,6 +230,8 @@ The curves below are drawn by doc/plots.py from the runs named in each title.
 ![SNDR against input amplitude, fast mode (model, tt)](sndr_fast_amplitude.png)
 ![Output spectrum, low-power mode (model, tt)](sndr_low_spectrum.png)
 ![SNDR against input amplitude, low-power mode (model, tt)](sndr_low_amplitude.png)
+![Output spectrum, fast mode, TRI = 1 (model, tt)](sndr_fast_tri_spectrum.png)
+![SNDR against input amplitude, fast mode, TRI = 1 (model, tt)](sndr_fast_tri_amplitude.png)
 ![Peak SNDR over the test tones, fast mode (model, tt)](tone_sweep.png)
 ![int1 settling in a stretched p2 (extracted integ1, tt)](int1_settle.png)
 ![Wake from power-down, fast mode (extracted leaves, tt)](wake.png)
