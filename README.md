@@ -42,7 +42,8 @@ PD = 1. The output level is y = ZERO ? 0 : (BIT ? +1 : -1); with TRI = 0, ZERO s
 ## 1. Results
 
 Every figure below comes from one whole CI run (`bash .ci/run` on a clean clone, empty HOME,
-2026-12-24, 29 min 17 s on 8 cores). Three views are named. "Extracted leaves" is `signoff run
+2026-12-24, on the commit that merged the three-level mode: 51 min 38 s on 8 cores). Three
+views are named. "Extracted leaves" is `signoff run
 signoff/sdm.toml`: the five leaves drawn in integ1 (ota, cmfb, int1_sw, int1_caps, refsw) run
 from their own extraction (`make leaves`: Magic, capacitance only, each leaf alone with its
 parallel fingers merged), the other leaves from their schematics with estimated wire loads;
@@ -62,23 +63,23 @@ The table below holds the specification's rows.
 | ota1_gain | first-integrator OTA DC gain | >= 60 dB | 65.3 dB (ss_hot, low) in both views | extracted; extracted leaves |
 | ota1_pm | its differential phase margin | >= 55 deg | 60.8 deg (ff_cold, fast) in both views | extracted; extracted leaves |
 | ota1_cm_pm | its common-mode loop margin | >= 45 deg | 55.8 deg (ss_cold, fast); 55.9 deg extracted leaves | extracted; extracted leaves |
-| ota2_pm | second-integrator OTA phase margin | >= 55 deg | 79.2 deg (ff_cold, fast) | extracted leaves |
-| ota2_cm_pm | its common-mode loop margin | >= 45 deg | 61.5 deg (ss_cold, fast) | extracted leaves |
-| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 25.5 ns (ss_hot) in both views | extracted; extracted leaves |
+| ota2_pm | second-integrator OTA phase margin | >= 55 deg | 73.6 deg (ff_cold, fast; 0.6 pF of quantizer load) | extracted leaves |
+| ota2_cm_pm | its common-mode loop margin | >= 45 deg | 61.8 deg (ss_cold, fast) | extracted leaves |
+| int1_settle | int1 within 0.1 % of its step | <= 30 ns | 25.6 ns extracted, 25.7 ns extracted leaves (ss_hot) | extracted; extracted leaves |
 | wake_fast | PD release to every tail within 2 % | <= 1 us | 0.48 us (ss_hot) | extracted leaves |
 | wake_low | the same, low-power mode | <= 4 us | 1.40 us (tt) | extracted leaves |
 | main_tt | bit-density error at +-FS/2 | <= 1 % FS | 0.013 % FS (tt) | extracted leaves |
-| main_corners | the same at every corner | <= 1 % FS | 0.022 % FS (ss_hot) | extracted leaves |
-| power_fast | whole-modulator power, fast | <= 4.6 mW | 1.95 mW (tt) | extracted leaves |
+| main_corners | the same at every corner | <= 1 % FS | 0.022 % FS (ss_hot, ff_cold) | extracted leaves |
+| power_fast | whole-modulator power, fast | <= 4.6 mW | 1.96 mW (tt) | extracted leaves |
 | power_low | whole-modulator power, low power | <= 0.6 mW | 0.281 mW (tt) | extracted leaves |
-| pd_current | analog power-down current | <= 1 uA | 0.130 uA (tt) | extracted leaves |
-| pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 19.7 uA (ff_cold, 125 C), unmet, gates nothing | extracted leaves |
-| offset_mismatch (reported) | offset under mismatch, 10 samples | +-8 mV | 3 sigma -10.1 to +10.6 mV (tt), reported only | extracted leaves |
-| sndr_fast | peak SNDR over 80 kHz | >= 78 dB | 75.9 dB (tt), unmet | model |
-| sndr_low | peak SNDR over 10 kHz | >= 78 dB | 75.7 dB (tt), unmet | model |
-| model_agree | model against transistors, DC at +-FS/2 | <= 0.5 % FS | 0.018 % FS (ss_hot) | model and extracted leaves |
-| decim_bench, decim_reset | decimator against a convolution; unknown bits after reset | 0, 0 | 0 failures in 290 outputs; 0 | logic |
-| decim_setup/hold_slow/fast | routed, slow and fast, 5 % derate | >= 0 ns | setup 48.7 ns, hold 0.23 ns (fast) | flow |
+| pd_current | analog power-down current | <= 1 uA | 0.132 uA (tt) | extracted leaves |
+| pd_current_hot (stretch) | the same at 125 C | <= 1 uA | 23.7 uA (ff_cold, 125 C), unmet, gates nothing | extracted leaves |
+| offset_mismatch (reported) | offset under mismatch, 10 samples | +-8 mV | 3 sigma -11.0 to +11.6 mV (tt), reported only | extracted leaves |
+| sndr_fast | peak SNDR over 80 kHz, TRI = 0 | >= 78 dB | 75.9 dB (tt), unmet | model |
+| sndr_low | peak SNDR over 10 kHz, TRI = 0 | >= 78 dB | 75.7 dB (tt), unmet | model |
+| model_agree | model against transistors, DC at +-FS/2 | <= 0.5 % FS | 0.035 % FS (ff_cold) | model and extracted leaves |
+| decim_bench, decim_reset | decimator against a convolution; unknown bits after reset | 0, 0 | 0 failures in 575 outputs (284 of three levels); 0 | logic |
+| decim_setup/hold_slow/fast | routed, slow and fast, 5 % derate | >= 0 ns | setup 50.0 ns, hold 0.11 ns (fast) | flow |
 | decim_route | routing and antenna violations | 0 | 0 | flow |
 
 `signoff run signoff/integ1.toml` ends SIGNOFF PASS: DRC (KLayout and Magic) has zero errors,
@@ -88,8 +89,10 @@ OPEN with the two SNDR rows on the pending list. They miss 78 dB at every corner
 recorded attempts, each in its own record (doc/attempts/sndr-1.md to sndr-3.md, figures in both
 modes at every corner): the specified loop sits on its ceiling, and the noise at int1 (an
 estimate from .noise with flicker and from kT/C) costs about 2 dB. signoff prints them as unmet
-and recorded as out of reach, and the model bench prints the figures above in every run. The offset's 3 sigma comes from nine samples within 4.4 mV and one at
-7.5 mV; the row binds nothing.
+and recorded as out of reach, and the model bench prints the figures above in every run. These
+rows are judged on the one-bit loop (TRI = 0), as the specification states it, the stretch rows
+too, so they stay unmet; the three-level mode has rows of its own (below). The offset row binds
+nothing.
 
 The project's own rows (signoff/sdm.toml, extracted leaves, and signoff/integ1.toml where
 named) from the same run are summarised below.
@@ -100,7 +103,7 @@ named) from the same run are summarised below.
 | ota1_ugf | 55.7 MHz (ss_hot) | >= 50 MHz |
 | ota1_idd | 481 uA (tt) | <= 500 uA |
 | wrong_decisions | 0 in every run | 0 |
-| int1_sampler | 0.0060 % (ff_cold); extracted integ1 0.011 % (ff_cold) | <= 0.05 % |
+| int1_sampler | 0.0044 % (ff_cold); extracted integ1 0.0088 % (ff_cold) | <= 0.05 % |
 | model_a2 | 0.500 at every corner | 0.485-0.515 |
 | tail1/2_fast, tail1/2_low | 151.8 uA and 19.35 uA (ss_cold) | 143.1-175 uA, 17.99-21.99 uA |
 | sw_ron1, sw_ron2 | 1.58 kOhm (ss_cold); 0.50 kOhm at ff, 1.62 V, 125 C | <= 2 kOhm |
@@ -108,56 +111,85 @@ named) from the same run are summarised below.
 | pg_early, pg_skew, pg_edge | 0.66 ns, 0.092 ns, 0.40 ns | >= 0.5, <= 0.3, <= 0.5 ns |
 | pg_rst_clocks (also from a release in CLK high) | 16 fast, 8 low at every corner | 16, 8 |
 | pg_pd_idd, pg_idd_fast | 0.013 uA, 83 uA (tt) | <= 0.1 uA, <= 100 uA |
-| q_tdec, q_sign, q_static | 1.87 ns (ss_cold), 1 at every corner, 1.0 nA (ss_hot) | <= 3 ns, 1, <= 100 nA |
+| q_tdec, q_sign, q_static | 1.87 ns (ss_cold), 1 at every corner, 61.3 nA (ss_hot; 1.0 nA before the threshold latches) | <= 3 ns, 1, <= 100 nA |
+| zero_one_bit (ZERO decisions with TRI = 0) | 0 in every modulator run | 0 |
 | ota1_gain_aim, ota1_pm_aim (stretch) | 65.3 dB (ss_hot, low), 60.8 deg | >= 66 dB, >= 60 deg |
 
-The redrawn integ1 (layout/integ1.tcl, 599 lines, P and N halves mirrored about one centre line)
-takes 78,025 um2, half of the first placement. Its wiring beyond int1_caps is 44 fF on each
+The three-level mode's rows (signoff/sdm.toml and signoff/integ1.toml, none locked) from the
+same run are below. The model's peak is over the bench's -6 to -2 dBFS grid, with the thresholds
+that quantizer_tri_tb measured at that corner in the same run; the transistor runs are the whole
+modulator at +-FS/2 with TRI = 1 on the extracted leaves, 100 cycles a half (section 2).
+
+| rows | worst value (corner, mode) | limit | view |
+|---|---|---|---|
+| model_sndr_tri_fast, _low | 80.6 dB (ss_hot, fast); 81.2 dB (ss_hot, low) | >= 78 dB | model |
+| model_sndr_tri_fast_stretch, _low_stretch | 80.6 dB (ss_hot, fast), unmet, gates nothing; low met (81.2 dB) | >= 81 dB | model |
+| tri_err_fast, tri_dc_diff_fast | 0.061 % FS and 0.061 % FS at every corner | <= 1, <= 0.5 % FS | extracted leaves; model |
+| tri_zero_used, tri_wrong_decisions(_low) | 103-107 zero decisions; 0 wrong | >= 1; 0 | extracted leaves |
+| tri_power_fast, tri_power_low | 2.00 mW, 0.287 mW (tt) | <= 4.6, <= 0.6 mW | extracted leaves |
+| int1_settle_tri, int1_sampler_tri | 24.4 ns, 0.0067 % (ss_hot); extracted integ1 24.2 ns, 0.0066 % | <= 30 ns, <= 0.05 % | extracted leaves; extracted |
+| q_thr_p, q_thr_n | 52.6 mV (ff_cold) to 56.9 mV (ss_hot) | 50-60 mV | schematic |
+| q_thr_p_3sigma, q_thr_n_3sigma | sigma 1.645 mV and 1.450 mV (tt, 10 samples) | sigma <= 1.667 mV (3 sigma 5 mV) | schematic |
+| q_tri_tdec, q_zero, q_tri_sign, q_tri_static | 2.43 ns (ss_cold), 1, 1, 78.2 nA (ss_hot) | <= 3 ns, 1, 1, <= 100 nA | schematic |
+
+The specification's main figure, 78 dB, is met in this mode at every corner in both modes, on the model
+with the noise at int1 as estimated (280 uV a clock at tt). The 81 dB stretch figure misses in
+fast mode at ss_hot by 0.4 dB; three noise seeds move a peak by up to 0.8 dB, and without OTA1's
+flicker the same loop reads about 83 dB (design notes). The fast-mode peak at tt falls at -2 dBFS,
+the top of the grid, so that figure bounds the peak from below. The transistor runs' DC error,
+0.061 % FS at every corner, is one level at the first or last weight of the 80-cycle estimate.
+
+The redrawn integ1 (layout/integ1.tcl, 615 lines with the zero-state switches in refsw, P and N
+halves mirrored about one centre line) took 78,025 um2 before those switches were added, half of
+the first placement; the area was not measured again. Its wiring beyond int1_caps is 44 fF on each
 virtual ground and 182 fF on each output, every P net within 0.3 % of its N twin; the outputs miss
 their 150 fF target because 71 fF of it is the drawn Miller capacitor's own fringe (the design
 notes). The planted faults are all caught: the sense resistors' contacts left out of the layout
-script (LVS), the quantizer's input pair swapped (q_sign), int2's Cs2a of three units (model_a2)
-and a decimator integrator one bit short (decim_bench). The picture is doc/integ1_layout.png.
+script (LVS), the quantizer's input pair swapped (q_sign), its positive threshold's step
+capacitor doubled (q_thr_p), int2's Cs2a of three units (model_a2) and a decimator integrator one
+bit short (decim_bench). The picture is doc/integ1_layout.png.
 
 ## 2. CPU time
 
-The last whole CI run, on the commit that added the SNDR rows' records (a clean clone beside the
-specification's lock, empty HOME, CI=true), passed in 34 min 10 s and 153.7 core-minutes, with
-the figures of section 1 but the SNDR ranges (sndr_fast 75.91-76.28 dB, sndr_low
-75.74-76.36 dB over the corners). The table below gives the CPU minutes of each bench in that
-run, summed over its corners, modes, samples and fault reruns (ngspice's analysis time for a
-deck, the command's own CPU time for a command bench, summed by meas/cpu_table.py). Every bench
-took 20-30 % more CPU than in the run before it (115.0 core-minutes) with no change to any
-circuit or deck, so the machine was slower for this run.
+The last whole CI run, on the commit that merged the three-level mode (a clean clone beside the
+specification's lock, empty HOME, CI=true), passed in 51 min 38 s and 290.8 core-minutes (sdm
+276.7, integ1 14.1). The table below gives the CPU minutes of each bench in that run, summed over
+its corners, modes, samples and fault reruns (ngspice's analysis time for a deck, the command's
+own CPU time for a command bench, summed by meas/cpu_table.py).
 
 | bench | runs | CPU minutes | slowest run (min) |
 |---|---|---|---|
-| modulator (sdm, with the model beside it in fast mode) | 8 | 67.6 | 25.0 (ff_cold, fast) |
-| offset (sdm) | 10 | 26.1 | 2.7 |
-| int1_settle (integ1, extracted) | 4 | 12.4 | 3.6 |
-| model (sdm, with the fault's reruns) | 8 | 9.1 | 1.3 |
-| phase_gen_tb (sdm) | 8 | 8.4 | 1.8 |
-| wake (sdm) | 8 | 7.6 | 1.5 |
-| int1_settle (sdm) | 4 | 6.5 | 1.7 |
-| decim_flow (sdm) | 1 | 4.4 | 4.4 |
-| quantizer_tb (sdm, with the fault's reruns) | 8 | 3.8 | 0.7 |
-| pd (sdm) | 5 | 3.4 | 0.8 |
-| ota1_ac (integ1, extracted) | 8 | 2.3 | 0.3 |
-| ota1_ac (sdm) | 8 | 0.9 | 0.1 |
+| modulator (sdm, with the model beside it in fast mode) | 8 | 102.7 | 38.5 (ff_cold, fast) |
+| modulator_tri (sdm, TRI = 1, with the model beside it in fast mode) | 5 | 40.8 | 13.7 (ff_cold, fast) |
+| offset (sdm) | 10 | 40.2 | 4.5 |
+| quantizer_tri_tb (sdm, with 10 samples and the fault's reruns) | 18 | 24.9 | 1.8 |
+| model (sdm, with the fault's reruns) | 8 | 22.9 | 3.1 |
+| int1_settle (integ1, extracted) | 4 | 12.3 | 3.3 |
+| wake (sdm) | 8 | 10.1 | 2.3 |
+| phase_gen_tb (sdm) | 8 | 9.2 | 2.0 |
+| int1_settle (sdm) | 4 | 7.8 | 2.0 |
+| quantizer_tb (sdm, with the fault's reruns) | 8 | 6.3 | 1.0 |
+| pd (sdm) | 5 | 5.0 | 1.0 |
+| decim_flow (sdm) | 1 | 4.8 | 4.8 |
+| ota1_ac (integ1, extracted) | 8 | 1.9 | 0.2 |
+| ota1_ac (sdm) | 8 | 0.8 | 0.1 |
 | ota2_ac (sdm) | 8 | 0.8 | 0.1 |
 | decim_bench (sdm, with the fault's rerun) | 2 | 0.4 | 0.2 |
 | switch_ron (sdm) | 5 | 0.1 | 0.1 |
 | decim_reset (sdm) | 1 | 0.0 | 0.0 |
-| all | 96 | 153.7 | |
+| all | 119 | 290.8 | |
 
-That is within the 200 core-minutes budgeted with the drawn leaves in every modulator run. The
-slowest run, the ff_cold fast-mode modulator, read 25.0 CPU-minutes (1498 s) in this run, at the
-25-minute limit, against 19.8 and 22.1 in the two runs before it; it takes about twice the CPU of
-the other corners (718-802 s), and why is not yet found. The leaves' merged extraction keeps the schematic's device count
-(one device a finger cost 2.15x), and what is left is their parasitic capacitance, about 7-10 %
-a Newton iteration. Fewer time points a cycle saved nothing there, and device bypass, which
-saves 14 %, is not used (the design notes). Each bench's `minutes` is a hang guard of at least
-four times its slowest run: 100 for the modulator, 40 for the offset bench, 20 for
+This is over the architecture's budget of 200 core-minutes, and the slowest run, the ff_cold
+fast-mode modulator at 38.5 CPU-minutes, is over its 25-minute limit; both stand as unmet in
+signoff/pending (ci_cpu_budget). The run before the three-level mode took 153.7 core-minutes
+and 25.0 minutes for that run. The quantizer's two threshold latches and the zero-state switches
+add to every whole-modulator run with TRI = 0 as well: the tt fast-mode modulator went from
+about 13 to 18.2 CPU-minutes, as ngspice's matrix load grows with the device count. The TRI = 1
+runs cost 40.8 (modulator_tri, already cut to 100 cycles a half) and 24.9 (quantizer_tri_tb)
+core-minutes. Why ff_cold costs twice the other corners is now located: fast devices at -40 C
+take 6.8 Newton iterations a time point against 3.6-4.2 elsewhere (the design notes), with no
+floating node or solver behind it. Each bench's `minutes` is a hang guard of at least four times
+its slowest run: 160 for the modulator, 60 for modulator_tri, 40 for the offset bench, 20 for
 the flow and signoff's default of 30 for the rest.
 
 ## 3. Set-up and use
@@ -214,7 +246,8 @@ with one line. `signoff run signoff/integ1.toml` does the same for the drawn fir
 with DRC, LVS and extraction. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed stands in signoff/pending, the list of what is not met or not built yet, each row
 with its reason. In the last CI run signoff/integ1.toml ends SIGNOFF PASS and signoff/sdm.toml
-ends SIGNOFF OPEN (the two SNDR rows).
+ends SIGNOFF OPEN (the two SNDR rows, unmet and recorded as out of reach). signoff/pending also
+lists the phase_gen crossing and the CI's CPU budget, which signoff does not judge.
 
 ## 5. Layout of the project
 
