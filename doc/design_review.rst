@@ -359,9 +359,9 @@ table below holds what that reading found.
 ===========================================================
 
 The fourth landing was reviewed with a clean-clone CI run beside the lock, and the three-level
-plan by a reader of the plan, the cells, the model and the configurations (K1-K9). Only K7 and
-K9 are closed so far; the others belong to the three-level mode and the drawn leaves beyond
-integ1, which are not built yet, and stay open with the test or run that must show them.
+plan by a reader of the plan, the cells, the model and the configurations (K1-K9). The states
+below are those after the three-level landing (section 8); K2 and K3 belong to the drawn leaves
+beyond integ1 and the power-down current at 125 C, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +378,8 @@ integ1, which are not built yet, and stay open with the test or run that must sh
      - medium
      - the three-level rows bind 78 dB at every corner, 81 dB is a stretch row; the noise is
        tabled by source
-     - sndr_tri rows on the model; noise table; open (three-level mode not built)
+     - model_sndr_tri rows in CI: 80.6-81.8 dB fast, 81.2-81.7 dB low; noise table at tt and
+       ss_hot in the design notes; 78 dB met, the 81 dB stretch row open (80.6 dB, ss_hot, fast)
    * - K2
      - drawing the quantizer and int2_caps blinds the planted faults on them
      - medium
@@ -389,22 +390,26 @@ integ1, which are not built yet, and stay open with the test or run that must sh
      - pd_current_hot reads 19.7 uA at ff_cold's supply, 1.98 V, at 125 C
      - medium
      - budget at ff, 1.98 V, 125 C with 20 % margin, 0.8 uA in all
-     - pd bench per supply pin; open
+     - pd bench per supply pin; open (23.7 uA in the last CI run: the threshold latches' L = 0.15
+       logic added leakage)
    * - K4
      - a threshold latch with the 4/0.15 pair has about 18 mV 3 sigma offset
      - high
      - each threshold pair at least 8 um2 of W L, or an offset-cancelled network
-     - threshold rows with samples; open (three-level mode not built)
+     - q_thr_p_3sigma, q_thr_n_3sigma over 10 samples at tt: 3 sigma 4.93 and 4.35 mV (pairs
+       of 32 um2); closed, with 1 % of margin on the positive threshold
    * - K5
      - the locked stretch rows read the same figures as the binding SNDR rows
      - low
      - the three-level mode gets figures of its own under project rows
-     - signoff run signoff/sdm.toml; open (three-level mode not built)
+     - signoff run signoff/sdm.toml: model_sndr_tri_fast and _low met at every corner, the
+       locked rows unchanged on the one-bit loop; closed
    * - K6
      - the int1 zero state floats the plates at the input's common mode
      - low
      - a recorded dcsweep in TRI = 1 at 0.8 and 1.0 V input common mode
-     - design notes; open (three-level mode not built)
+     - make dcsweep TRI=1 at ss_cold and at 0.8 and 1.0 V common mode at tt, recorded in the
+       design notes (schematic, outside CI); closed
    * - K7
      - the SNDR rows read as errors: the lock gave their out_of_reach as text, read as file
        names
@@ -418,10 +423,74 @@ integ1, which are not built yet, and stay open with the test or run that must sh
        run in the README, the comment and the review
      - medium
      - the three-level runs paid for inside 200 core-minutes; one set of CPU figures
-     - README CPU table from the last whole CI run; open (three-level runs not added)
+     - README CPU table from the last whole CI run: 290.8 core-minutes and a slowest run of
+       38.5 minutes; open and listed in signoff/pending (ci_cpu_budget). The ff_cold cost is
+       located (fast devices at -40 C, Newton iterations), not removed
    * - K9
      - README section 5 listed benches/ twice; README and datasheet repeated the out_of_reach
        misreading
      - low
      - corrected with K7
      - read at the next review; closed
+
+8. Review of the three-level landing
+====================================
+
+The three-level mode was reviewed with the clean-clone CI run of the README (51 min 38 s,
+SIGNOFF PASS for integ1, SIGNOFF OPEN for sdm with only the two one-bit SNDR rows open) and a
+reading of the quantizer, refsw, the benches, the model and the targets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - L1
+     - the threshold latches' logic at L = 0.15 raises the quantizer's static current with
+       TRI = 0 from 1.0 to 61 nA at ss_hot, and pd_current_hot from 19.7 to 23.7 uA
+     - medium
+     - longer gates or a gated supply in the threshold path, against its 2.43 ns decision at
+       ss_cold; part of the power-down work at 125 C
+     - q_static, pd bench; open with K3
+   * - L2
+     - the positive threshold's spread passes by 1 % (sigma 1.645 against 1.667 mV) on ten
+       seeds
+     - low
+     - more input area or an offset-cancelled network would give margin at the cost of int2's
+       load or complexity
+     - q_thr_p_3sigma in CI; met, margin recorded
+   * - L3
+     - the quantizer loads int2's output with 0.50 pF per side while it evaluates, against the
+       0.1 pF the OTA2 bench carried
+     - medium
+     - the bench carries 0.6 pF
+     - ota2_pm 73.6 deg at ff_cold in CI; closed
+   * - L4
+     - make tran MODE=fast printed the low-power power row as missed and ended with status 1;
+       make sndr ended 1 on the unmet one-bit row
+     - medium
+     - the targets print the rows of their own mode (meas/sim_rows.py) and end 0 once the run
+       completed
+     - tests/test_meas_sim_rows.py; closed
+   * - L5
+     - int1_settle in TRI = 1 as a second run per corner doubled the bench's CPU
+     - low
+     - the zero-state cycles follow the one-bit cycles in every run
+     - int1_settle_tri rows in both configurations; closed
+   * - L6
+     - a run-time choice of streams in the decimator bench miscounted its outputs (Verilator)
+     - low
+     - the choice is made at compile time (make decim TRI=0|1)
+     - make decim with TRI=0, 1 and both; closed
+   * - L7
+     - the three-level and zero-state devices slow every whole-modulator run by about 40 %,
+       and the CI passes 200 core-minutes
+     - medium
+     - shorter TRI = 1 record (100 cycles a half) and no threshold bench beside the one-bit
+       model; the rest is open
+     - README CPU table; open with K8
+
