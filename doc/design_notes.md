@@ -625,3 +625,29 @@ The table below gives the estimate against ideal at each level, in % FS.
   0.103-0.107 pF with the latches in reset and 0.49-0.50 pF while they evaluate (.ac, schematic,
   tt), over the 0.1 pF that the OTA2 bench carried. Fix: the bench carries 0.6 pF; ota2_pm at
   ss_hot, fast, moved from 88.5 to 83.3 deg and its loop UGF from 40.5 to 39.5 MHz.
+- **Noise at int1 by source (K1).** An estimate: kT/C of Cs1 from the capacitors the model bench
+  reads, OTA1's white and flicker parts from .noise of OTA1 in its p2 network, per clock at int1's
+  input (`make noisetable` on the tt and ss_hot parameter files of the last CI run; the peak SNDR
+  with TRI = 1 is the mean of noise seeds 1-3 on the bench's grid). The table below holds it.
+
+  | corner | mode | kT/C of Cs1 | OTA1 white | OTA1 flicker | total | TRI = 1 as built | without OTA1 flicker |
+  | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
+  | tt | fast | 126 uV | 127 uV | 215 uV | 280 uV | 80.92 dB | 83.00 dB (178 uV) |
+  | tt | low | 126 uV | 124 uV | 209 uV | 273 uV | 81.16 dB | 82.93 dB (176 uV) |
+  | ss_hot | fast | 136 uV | 140 uV | 216 uV | 291 uV | 80.55 dB | 82.30 dB (195 uV) |
+  | ss_hot | low | 136 uV | 127 uV | 205 uV | 277 uV | 80.91 dB | 82.50 dB (186 uV) |
+
+  OTA1's flicker is the largest part: cutting it (a chopped OTA1, or a larger input pair) would
+  buy 1.6-2.1 dB and bring the 81 dB stretch figure within reach at every corner. The noise does
+  not depend on TRI.
+- **The worst mismatch sample's thresholds (K4).** Of the ten samples of quantizer_tri_tb at tt
+  in the last CI run, the lowest positive threshold is 51.8 mV (sample 2) and the lowest negative
+  52.6 mV (sample 3). The model with the tt parameter files of that run and these two thresholds
+  (`make thresholds THR=51.84,52.62`) reads 81.20 dB fast and 81.13 dB low, against 81.14 and
+  81.23 dB with the corner's own 55.0/55.0 mV: within one seed's scatter. The architecture's
+  37/-37 mV case (today's small pair) reads 78.65/78.53 dB on the model at tt.
+- **The TRI = 1 record length.** The ideal three-level loop at +-FS/2 (model, ideal parameters)
+  reads 0.0000 % FS with the triangular estimate over 80 cycles a half (100 a half, the first 20
+  skipped) and 0.0044 % FS over the specification's 300 (350 a half, 50 skipped), so the shorter
+  record costs nothing against the 1 % bound; the transistor runs read 0.061 % FS at every corner,
+  one level at the estimate's first or last weight.
