@@ -39,32 +39,28 @@ def vdd():
     return value
 
 
-def lp():
-    """The mode from SIGNOFF_LP: 0 (fast) or 1 (low power); None when the row sets no mode."""
-    text = os.environ.get("SIGNOFF_LP")
+def _switch(name, unset, meaning):
+    """0 or 1 from the variable `name`; `unset` when it is not set; anything else an error."""
+    text = os.environ.get(name)
     if text is None:
-        return None
+        return unset
     try:
         value = float(text)
     except ValueError:
         value = None
     if value not in (0.0, 1.0):
-        raise MeasError(f"SIGNOFF_LP={text!r}: no such mode (0 fast, 1 low power)")
+        raise MeasError(f"{name}={text!r}: no such mode ({meaning})")
     return int(value)
+
+
+def lp():
+    """The mode from SIGNOFF_LP: 0 (fast) or 1 (low power); None when the row sets no mode."""
+    return _switch("SIGNOFF_LP", None, "0 fast, 1 low power")
 
 
 def tri():
     """The quantizer mode from SIGNOFF_TRI: 0 (one bit, also when unset) or 1 (three levels)."""
-    text = os.environ.get("SIGNOFF_TRI")
-    if text is None:
-        return 0
-    try:
-        value = float(text)
-    except ValueError:
-        value = None
-    if value not in (0.0, 1.0):
-        raise MeasError(f"SIGNOFF_TRI={text!r}: no such mode (0 one bit, 1 three levels)")
-    return int(value)
+    return _switch("SIGNOFF_TRI", 0, "0 one bit, 1 three levels")
 
 
 def emit(figures):
