@@ -651,3 +651,22 @@ The table below gives the estimate against ideal at each level, in % FS.
   skipped) and 0.0044 % FS over the specification's 300 (350 a half, 50 skipped), so the shorter
   record costs nothing against the 1 % bound; the transistor runs read 0.061 % FS at every corner,
   one level at the estimate's first or last weight.
+- **The DC transfer in TRI = 1 (K6, outside CI).** `make dcsweep TRI=1` at ss_cold, and with
+  VICM=0.8 and 1.0 at tt (schematic, 350 cycles a level, the triangular estimate over the last
+  300; runs of 2026-12-24 on the merged three-level quantizer). The table below gives the error
+  in % FS at each level.
+
+  | level (FS) | ss_cold, 0.9 V | tt, 0.8 V | tt, 1.0 V |
+  | ---: | ---: | ---: | ---: |
+  | -0.75 | +0.0110 | +0.0199 | +0.0199 |
+  | -0.50 | +0.0088 | +0.0132 | +0.0177 |
+  | -0.25 | +0.0022 | +0.0022 | +0.0110 |
+  | 0 | 0.0000 | 0.0000 | 0.0000 |
+  | +0.25 | -0.0022 | -0.0110 | -0.0110 |
+  | +0.50 | -0.0088 | -0.0132 | -0.0088 |
+  | +0.75 | -0.0155 | -0.0199 | -0.0199 |
+
+  Every level lies within 0.02 % FS, a compression of the same size at 0.8 and 1.0 V as at
+  0.9 V. These runs carry no mismatch, so the term in |y| that a Cs1 P/N mismatch would give
+  with the common mode off 0.9 V does not appear in them; only the symmetry of the drawn leaves
+  would show it, and the schematic run does not hold them.
