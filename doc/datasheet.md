@@ -199,7 +199,8 @@ schematic) in the CI run of section 5; the offset is over ten mismatch samples a
 | zero-state short, worst over 0.4-1.4 V (ss_cold, extracted refsw) | | | | 0.72 | kOhm |
 
 The quantizer's inputs load int2's output with 0.10 pF per side while the latches are reset
-and 0.50 pF while they evaluate (tt); the OTA2 figures of section 5 carry 0.6 pF. The table
+and 0.50 pF while they evaluate (tt); the OTA2 bench carries 0.6 pF (phase margin 73.6 deg
+at ff_cold, fast). The table
 below gives the loop's figures in TRI = 1 from the same run: the model at every corner with the
 thresholds measured at that corner, and the whole modulator on transistors (extracted leaves).
 
