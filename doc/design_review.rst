@@ -493,4 +493,13 @@ reading of the quantizer, refsw, the benches, the model and the targets.
      - shorter TRI = 1 record (100 cycles a half) and no threshold bench beside the one-bit
        model; the rest is open
      - README CPU table; open with K8
+   * - L8
+     - in the whole loop the zero state switches at about 72 mV of int2's output at tt, where
+       the quantizer bench reads 55 mV: the bench's source (500 ohm, 1 pF) or its phases do not
+       stand for int2's held output
+     - medium
+     - to measure: the kick into int2's output and the reference nodes in the loop; then a
+       bench that reads the threshold in the loop, or a quantizer that holds it
+     - int2's output against ZERO in the modulator_tri runs (design notes); open, listed in
+       signoff/pending; the model with the loop's thresholds still reads 80.6-80.9 dB
 

@@ -670,3 +670,14 @@ The table below gives the estimate against ideal at each level, in % FS.
   0.9 V. These runs carry no mismatch, so the term in |y| that a Cs1 P/N mismatch would give
   with the common mode off 0.9 V does not appear in them; only the symmetry of the drawn leaves
   would show it, and the schematic run does not hold them.
+- **In the loop the thresholds sit higher than the quantizer bench reads them.** int2's output
+  sampled 0.2 ns before each P1 rise in the modulator_tri runs of the last CI run (extracted
+  leaves, fast mode, 187 decisions at tt) against the ZERO decided: ZERO up to 72.3 mV and a
+  sign from 72.4 mV at tt, about 71-75 mV at ff_cold and 66-88 mV at ss_hot (the boundary
+  falls between samples), where quantizer_tri_tb reads 55.0, 52.6 and 56.9 mV. So the loop's
+  thresholds are about 1.3 times the bench's, outside the 50-60 mV budget; the cause (kick of
+  the 32 um2 inputs into int2's held output against the bench's 500 ohm and 1 pF, the phases'
+  load in the whole modulator, or the common mode) is not yet measured. The model with 72.4 mV
+  at tt reads 80.85 dB fast and 80.62 dB low, 77/75 mV at ss_hot 80.88 dB fast (make
+  thresholds on the last CI run's parameter files), so the 78 dB rows hold with the loop's
+  thresholds as well; the model runs with the bench's. Listed in signoff/pending.
