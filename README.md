@@ -136,7 +136,9 @@ The specification's main figure, 78 dB, is met in this mode at every corner in b
 with the noise at int1 as estimated (280 uV a clock at tt). The 81 dB stretch figure misses in
 fast mode at ss_hot by 0.4 dB; three noise seeds move a peak by up to 0.8 dB, and without OTA1's
 flicker the same loop reads about 83 dB (design notes). The fast-mode peak at tt falls at -2 dBFS,
-the top of the grid, so that figure bounds the peak from below. The transistor runs' DC error,
+the top of the grid, so that figure bounds the peak from below. In the whole loop the zero
+state switches at about 72 mV of int2's output at tt, not at the bench's 55 mV (design notes,
+signoff/pending); the model with 72.4 mV still reads 80.9 dB fast and 80.6 dB low. The transistor runs' DC error,
 0.061 % FS at every corner, is one level at the first or last weight of the 80-cycle estimate.
 
 The redrawn integ1 (layout/integ1.tcl, 615 lines with the zero-state switches in refsw, P and N

@@ -198,7 +198,10 @@ schematic) in the CI run of section 5; the offset is over ten mismatch samples a
 | static current, TRI = 1 / TRI = 0 | <= 100 | 3.6 / 0.43 | 7.6 / 3.7 | 78.2 / 61.3 | nA |
 | zero-state short, worst over 0.4-1.4 V (ss_cold, extracted refsw) | | | | 0.72 | kOhm |
 
-The quantizer's inputs load int2's output with 0.10 pF per side while the latches are reset
+In the whole modulator the zero state switches at about 72 mV of int2's output at tt
+(66-88 mV over the corners), not at the bench's figure; the cause is not yet measured, and the
+model with 72.4 mV reads 80.9 dB fast and 80.6 dB low at tt. The quantizer's inputs load int2's
+output with 0.10 pF per side while the latches are reset
 and 0.50 pF while they evaluate (tt); the OTA2 bench carries 0.6 pF (phase margin 73.6 deg
 at ff_cold, fast). The table
 below gives the loop's figures in TRI = 1 from the same run: the model at every corner with the
