@@ -502,4 +502,9 @@ reading of the quantizer, refsw, the benches, the model and the targets.
        bench that reads the threshold in the loop, or a quantizer that holds it
      - int2's output against ZERO in the modulator_tri runs (design notes); open, listed in
        signoff/pending; the model with the loop's thresholds still reads 80.6-80.9 dB
-
+   * - L9
+     - the datasheet's reference-current table predated refsw's zero-state switches and gave
+       only +-FS/2, below the current near zero input
+     - low
+     - figures from the last whole CI run, and a sentence on zero input
+     - datasheet section 4; closed

@@ -66,8 +66,8 @@ The table below holds the specification's rows.
 | ota2_pm | second-integrator OTA phase margin | >= 55 deg | 73.6 deg (ff_cold, fast; 0.6 pF of quantizer load) | extracted leaves |
 | ota2_cm_pm | its common-mode loop margin | >= 45 deg | 61.8 deg (ss_cold, fast) | extracted leaves |
 | int1_settle | int1 within 0.1 % of its step | <= 30 ns | 25.6 ns extracted, 25.7 ns extracted leaves (ss_hot) | extracted; extracted leaves |
-| wake_fast | PD release to every tail within 2 % | <= 1 us | 0.48 us (ss_hot) | extracted leaves |
-| wake_low | the same, low-power mode | <= 4 us | 1.40 us (tt) | extracted leaves |
+| wake_fast | PD release to every tail within 2 % | <= 1 us | 0.48 us at zero input (ss_hot) | extracted leaves |
+| wake_low | the same, low-power mode | <= 4 us | 1.40 us at zero input (tt) | extracted leaves |
 | main_tt | bit-density error at +-FS/2 | <= 1 % FS | 0.013 % FS (tt) | extracted leaves |
 | main_corners | the same at every corner | <= 1 % FS | 0.022 % FS (ss_hot, ff_cold) | extracted leaves |
 | power_fast | whole-modulator power, fast | <= 4.6 mW | 1.96 mW (tt) | extracted leaves |
@@ -208,7 +208,7 @@ then `signoff run` on every configuration in signoff/. Other targets are listed 
 
 | target | what it runs |
 |---|---|
-| make wake MODE=fast\|low CORNER=... | power-down release, tail currents |
+| make wake MODE=fast\|low CORNER=... | power-down release at zero input, tail currents |
 | make settle CORNER=... | first-integrator settling and sampled charge |
 | make ota MODE=... CORNER=... | OTA loops (ota1_ac, ota2_ac) |
 | make pd CORNER=... | power-down current after the loop has run |

@@ -81,15 +81,19 @@ from a source of at most 5 ohm with 1 nF to VSSA at the pin, so that |Z| <= 5 oh
 (5 ohm, 1 nF at each pin).
 
 The table below gives the mean current drawn from each reference, positive out of the source.
-It was measured in the whole CI run of section 5 with DC inputs at +-FS/2, over the same clock
-cycles as the power figure (modulator bench, extracted leaves), at tt and as the largest over
-the four corners. The mean current of VREFN is negative, so its source must sink current. The
-mean current scales with the clock rate, and its drop across 5 ohm is under 40 uV.
+It was measured in the whole CI run of 2026-12-25 on a clean clone, whose circuits are those of
+section 5, with DC inputs at +-FS/2, over the same clock cycles as the power figure (modulator
+bench, extracted leaves), at tt and as the largest over the four corners. The mean current of
+VREFN is negative, so its source must sink current. The mean current scales with the clock rate,
+and its drop across 5 ohm is under 45 uV.
 
 | mode | VREFP, tt | VREFN, tt | largest magnitude (corner) | unit | view |
 |---|---|---|---|---|---|
-| fast (LP = 0) | 7.04 | -6.82 | 7.74, -7.71 (ss_cold, ss_hot) | uA | extracted leaves |
-| low power (LP = 1) | 0.85 | -0.84 | 0.98, -0.99 (ss_hot) | uA | extracted leaves |
+| fast (LP = 0) | 7.98 | -7.76 | 8.71, -8.68 (ss_cold, ss_hot) | uA | extracted leaves |
+| low power (LP = 1) | 0.97 | -0.95 | 1.09, -1.09 (ss_cold, ss_hot) | uA | extracted leaves |
+
+The figures are at +-FS/2, and the current is larger near zero input, where Cs1's bottom plates
+move furthest between the input and the reference.
 
 A weaker source lengthens the first integrator's settling. The table below gives int1_settle on
 the extracted integ1 at ss_hot, its worst corner with the required source, against the source
@@ -127,8 +131,8 @@ modes that the row names; limits are the specification's.
 | OTA1 common-mode margin | >= 45 | 55.8 | 80.6 | 88.1 | deg | extracted |
 | int1 settling to 0.1 % | <= 30 | 17.4 | 21.4 | 25.6 | ns | extracted |
 | int1 sampled-charge residual | | 0.0034 | 0.0035 | 0.0088 | % | extracted |
-| wake, fast mode | <= 1 | | 0.41 | 0.48 | us | extracted leaves |
-| wake, low-power mode | <= 4 | 0.84 | 1.40 | 1.40 | us | extracted leaves |
+| wake, fast mode, zero input | <= 1 | | 0.41 | 0.48 | us | extracted leaves |
+| wake, low-power mode, zero input | <= 4 | 0.84 | 1.40 | 1.40 | us | extracted leaves |
 | DC error at +-FS/2, fast | <= 1 | | 0.013 | 0.022 | % FS | extracted leaves |
 | power, fast mode | <= 4.6 | | 1.96 | | mW | extracted leaves |
 | power, low-power mode | <= 0.6 | | 0.281 | | mW | extracted leaves |
@@ -152,8 +156,9 @@ OTA outputs and the common-mode nodes are parked, the phase generator holds its 
 analog blocks draw 0.132 uA at tt (extracted leaves, pd bench; 23.7 uA at ff and 125 C, leakage). After PD
 falls, the phase generator holds RST for 16 clocks in fast mode and 8 in low-power mode, during
 which the integrators are held at their common mode. Every OTA tail is within 2 % of its final
-current 0.48 us after release in fast mode and 1.40 us in low-power mode at the worst corner
-(extracted leaves, wake bench). The first 50 bits after release are settling and should be discarded.
+current 0.48 us after release in fast mode and 1.40 us in low-power mode at the worst corner,
+at zero input (extracted leaves, wake bench). The figures depend on the input, and a DC input can
+lengthen them. The first 50 bits after release are settling and should be discarded.
 
 ## 7. Decimator
 
@@ -238,5 +243,5 @@ The curves below are drawn by doc/plots.py from the runs named in each title.
 ![SNDR against input amplitude, fast mode, TRI = 1 (model, tt)](sndr_fast_tri_amplitude.png)
 ![Peak SNDR over the test tones, fast mode (model, tt)](tone_sweep.png)
 ![int1 settling in a stretched p2 (extracted integ1, tt)](int1_settle.png)
-![Wake from power-down, fast mode (extracted leaves, tt)](wake.png)
+![Wake from power-down, fast mode, zero input (extracted leaves, tt)](wake.png)
 ![The drawn first integrator](integ1_layout.png)

@@ -435,18 +435,18 @@ made them and whether they come from the schematic, an extracted layout or the m
 
 - **Crossings** (`make crossings`, schematic, each block's shortest bench): at ss, 1.62 V,
   -40 C (ss_cold) and at ss devices with low R and C every row of the mode held. At ff, 1.62 V,
-  125 C the low-power wake took 5.95 us against 4 us, OTA1 gain fell to 60.2 dB (60 dB binding)
-  and the quantizer leaked 432 nA against the project's 100 nA. At ff devices with high R and C the
-  sampler figure read 0.103 %. Not mended yet: each stands in signoff/pending.
+  125 C the low-power wake at zero input took 5.95 us against 4 us, OTA1 gain fell to 60.2 dB
+  (60 dB binding) and the quantizer leaked 432 nA against the project's 100 nA. At ff devices with
+  high R and C the sampler figure read 0.103 %. Not mended yet: each stands in signoff/pending.
 - **Crossings again, after the top-plate switch and the VCMFBX gate changed** (`make crossings`,
   schematic). The sampler now reads 0.019 % at ff with high R and C, 0.032 % at ff, 1.62 V,
   125 C and 0.007 % at ss with low R and C; int1_settle 12.5-27.9 ns. The low-power wake at ff,
-  1.62 V, 125 C takes 0.84 us: its 5.95 us was the output common mode settling at 0.58 V instead
-  of 0.9 V. In low-power mode the TG between VCMFB and VCMFBX is off with VCMFBX parked at VDDA,
-  and at ff and 125 C its 0.15 um devices leaked more current into VCMFB than the refresh
-  capacitors return at 1.76 MHz; at L = 0.5 um (W = 2) the loop holds, and the OTA rows in fast
-  mode are unchanged to 0.3 deg (ota1_cm_pm 62.3 deg at ss_cold). Still missed at ff, 1.62 V,
-  125 C, both leakage of minimum-length logic: the quantizer's static current (432 nA against
+  1.62 V, 125 C takes 0.84 us at zero input: its 5.95 us was the output common mode settling at
+  0.58 V instead of 0.9 V. In low-power mode the TG between VCMFB and VCMFBX is off with VCMFBX
+  parked at VDDA, and at ff and 125 C its 0.15 um devices leaked more current into VCMFB than the
+  refresh capacitors return at 1.76 MHz; at L = 0.5 um (W = 2) the loop holds, and the OTA rows in
+  fast mode are unchanged to 0.3 deg (ota1_cm_pm 62.3 deg at ss_cold). Still missed at ff,
+  1.62 V, 125 C, both leakage of minimum-length logic: the quantizer's static current (432 nA against
   100 nA; mended in the next note) and phase_gen's power-down current (8.5 uA against the
   project's 0.1 uA; the specification's pd_current_hot stretch row reads the same leakage on the
   whole block). The first crossings note left phase_gen's figure out; it stands in
@@ -494,10 +494,10 @@ The table below gives the estimate against ideal at each level, in % FS.
   there (60.19 dB fast against 66 dB; the binding 60 dB row holds by 0.19 dB). The sampler reads
   0.0187 % at ff with high R and C, 0.0319 % at ff, 1.62 V, 125 C, 0.0066 % at ss with low R and C
   and 0.0075 % at ss_cold; int1_settle 13.6-17.5 ns (12.5-27.9 ns with the 50 Ohm source); the
-  low-power wake 0.836 us at ff, 1.62 V, 125 C and 1.405 us at ss_cold; ota1_cm_pm 54.5 deg at
-  ss with low R and C, the lowest; q_tdec 1.87 ns at ss_cold; switch Ron 1.564 kOhm at worst.
-  A row of the other mode reads "missed" in `signoff sim`, which holds every row at the one
-  mode given; each of those holds in its own mode.
+  low-power wake at zero input 0.836 us at ff, 1.62 V, 125 C and 1.405 us at ss_cold;
+  ota1_cm_pm 54.5 deg at ss with low R and C, the lowest; q_tdec 1.87 ns at ss_cold; switch Ron
+  1.564 kOhm at worst. A row of the other mode reads "missed" in `signoff sim`, which holds every
+  row at the one mode given; each of those holds in its own mode.
 - **DC transfer at ss_cold with the 5 Ohm reference input** (`make dcsweep CORNER=ss_cold` run
   with two levels at a time, schematic, 350 cycles a level, 39.6 CPU-minutes). Every level lies
   within 0.016 % FS of ideal, against 0.047 % FS with the 50 Ohm source; the errors come in steps
