@@ -153,46 +153,50 @@ bit short (decim_bench). The picture is doc/integ1_layout.png.
 
 ## 2. CPU time
 
-The last whole CI run, on the commit that merged the three-level mode (a clean clone beside the
-specification's lock, empty HOME, CI=true), passed in 51 min 38 s and 290.8 core-minutes (sdm
-276.7, integ1 14.1). The table below gives the CPU minutes of each bench in that run, summed over
-its corners, modes, samples and fault reruns (ngspice's analysis time for a deck, the command's
-own CPU time for a command bench, summed by meas/cpu_table.py).
+The last whole CI run (2026-12-25, a clean clone whose circuits and decks are those of
+section 1, beside the specification's lock, empty HOME, CI=true) passed in 74 min 38 s and
+465.8 core-minutes (sdm 439.8, integ1 26.0). Every figure of the results tables of section 1
+reads the same in that run; the model's one-bit SNDR at ff_cold in fast mode, which those tables
+do not give, read 76.72 dB against 76.64 dB. The table below gives the CPU minutes of each
+bench in that run, summed over its corners, modes, samples and fault reruns (ngspice's analysis
+time for a deck, the command's own CPU time for a command bench, summed by meas/cpu_table.py).
 
 | bench | runs | CPU minutes | slowest run (min) |
 |---|---|---|---|
-| modulator (sdm, with the model beside it in fast mode) | 8 | 102.7 | 38.5 (ff_cold, fast) |
-| modulator_tri (sdm, TRI = 1, with the model beside it in fast mode) | 5 | 40.8 | 13.7 (ff_cold, fast) |
-| offset (sdm) | 10 | 40.2 | 4.5 |
-| quantizer_tri_tb (sdm, with 10 samples and the fault's reruns) | 18 | 24.9 | 1.8 |
-| model (sdm, with the fault's reruns) | 8 | 22.9 | 3.1 |
-| int1_settle (integ1, extracted) | 4 | 12.3 | 3.3 |
-| wake (sdm) | 8 | 10.1 | 2.3 |
-| phase_gen_tb (sdm) | 8 | 9.2 | 2.0 |
-| int1_settle (sdm) | 4 | 7.8 | 2.0 |
-| quantizer_tb (sdm, with the fault's reruns) | 8 | 6.3 | 1.0 |
-| pd (sdm) | 5 | 5.0 | 1.0 |
-| decim_flow (sdm) | 1 | 4.8 | 4.8 |
-| ota1_ac (integ1, extracted) | 8 | 1.9 | 0.2 |
-| ota1_ac (sdm) | 8 | 0.8 | 0.1 |
-| ota2_ac (sdm) | 8 | 0.8 | 0.1 |
-| decim_bench (sdm, with the fault's rerun) | 2 | 0.4 | 0.2 |
+| modulator (sdm, with the model beside it in fast mode) | 8 | 191.4 | 56.9 (ff_cold, fast) |
+| offset (sdm) | 10 | 77.1 | 12.8 |
+| model (sdm, with the fault's reruns) | 8 | 47.9 | 10.8 (ff_cold) |
+| modulator_tri (sdm, TRI = 1, with the model beside it in fast mode) | 5 | 34.0 | 11.5 (ff_cold, fast) |
+| int1_settle (integ1, extracted) | 4 | 24.1 | 6.9 (ff_cold) |
+| pd (sdm) | 5 | 21.7 | 4.5 |
+| quantizer_tri_tb (sdm, with 10 samples and the fault's reruns) | 18 | 20.2 | 1.4 |
+| wake (sdm) | 8 | 19.4 | 7.0 (ff_cold, low) |
+| int1_settle (sdm) | 4 | 10.7 | 3.0 |
+| phase_gen_tb (sdm) | 8 | 6.9 | 1.4 |
+| quantizer_tb (sdm, with the fault's reruns) | 8 | 5.4 | 0.8 |
+| decim_flow (sdm) | 1 | 3.2 | 3.2 |
+| ota1_ac (integ1, extracted) | 8 | 1.9 | 0.3 |
+| ota1_ac (sdm) | 8 | 0.7 | 0.1 |
+| ota2_ac (sdm) | 8 | 0.7 | 0.1 |
+| decim_bench (sdm, with the fault's rerun) | 2 | 0.3 | 0.2 |
 | switch_ron (sdm) | 5 | 0.1 | 0.1 |
 | decim_reset (sdm) | 1 | 0.0 | 0.0 |
-| all | 119 | 290.8 | |
+| all | 119 | 465.8 | |
 
 This is over the architecture's budget of 200 core-minutes, and the slowest run, the ff_cold
-fast-mode modulator at 38.5 CPU-minutes, is over its 25-minute limit; both stand as unmet in
-signoff/pending (ci_cpu_budget). The run before the three-level mode took 153.7 core-minutes
-and 25.0 minutes for that run. The quantizer's two threshold latches and the zero-state switches
-add to every whole-modulator run with TRI = 0 as well: the tt fast-mode modulator went from
-about 13 to 18.2 CPU-minutes, as ngspice's matrix load grows with the device count. The TRI = 1
-runs cost 40.8 (modulator_tri, already cut to 100 cycles a half) and 24.9 (quantizer_tri_tb)
-core-minutes. Why ff_cold costs twice the other corners is now located: fast devices at -40 C
-take 6.8 Newton iterations a time point against 3.6-4.2 elsewhere (the design notes), with no
-floating node or solver behind it. Each bench's `minutes` is a hang guard of at least four times
-its slowest run: 160 for the modulator, 60 for modulator_tri, 40 for the offset bench, 20 for
-the flow and signoff's default of 30 for the rest.
+fast-mode modulator at 56.9 CPU-minutes, is over its 25-minute limit; both stand as unmet in
+signoff/pending (ci_cpu_budget). The run before, of 2026-12-24 on the same circuits and decks,
+took 290.8 core-minutes in 51 min 38 s and 38.5 CPU-minutes for that modulator run. Between the
+two runs the CPU minutes of one bench moved from 0.67 times (decim_flow) to 4.3 times (pd); the
+cause was not measured. The run before the three-level mode took 153.7 core-minutes and
+25.0 minutes for the slowest run. The quantizer's two threshold latches and the zero-state
+switches add to every whole-modulator run with TRI = 0 as well: the tt fast-mode modulator went
+from about 13 to 18.2 CPU-minutes (run of 2026-12-24), as ngspice's matrix load grows with the
+device count. Why ff_cold costs more than the other corners is located: fast devices at -40 C take
+6.8 Newton iterations a time point against 3.6-4.2 elsewhere (the design notes), with no floating
+node or solver behind it. Each bench's `minutes` is a hang guard of at least four times its
+slowest run in the last two whole runs: 230 for the modulator, 60 for modulator_tri, 52 for the
+offset bench, 44 for the model, 20 for the flow and signoff's default of 30 for the rest.
 
 ## 3. Set-up and use
 
