@@ -131,8 +131,8 @@ modes that the row names; limits are the specification's.
 | OTA1 common-mode margin | >= 45 | 55.8 | 80.6 | 88.1 | deg | extracted |
 | int1 settling to 0.1 % | <= 30 | 17.4 | 21.4 | 25.6 | ns | extracted |
 | int1 sampled-charge residual | | 0.0034 | 0.0035 | 0.0088 | % | extracted |
-| wake, fast mode, zero input | <= 1 | | 0.41 | 0.48 | us | extracted leaves |
-| wake, low-power mode, zero input | <= 4 | 0.84 | 1.40 | 1.40 | us | extracted leaves |
+| wake, fast mode, at zero input | <= 1 | | 0.41 | 0.48 | us | extracted leaves |
+| wake, low-power mode, at zero input | <= 4 | 0.84 | 1.40 | 1.40 | us | extracted leaves |
 | DC error at +-FS/2, fast | <= 1 | | 0.013 | 0.022 | % FS | extracted leaves |
 | power, fast mode | <= 4.6 | | 1.96 | | mW | extracted leaves |
 | power, low-power mode | <= 0.6 | | 0.281 | | mW | extracted leaves |
@@ -243,5 +243,5 @@ The curves below are drawn by doc/plots.py from the runs named in each title.
 ![SNDR against input amplitude, fast mode, TRI = 1 (model, tt)](sndr_fast_tri_amplitude.png)
 ![Peak SNDR over the test tones, fast mode (model, tt)](tone_sweep.png)
 ![int1 settling in a stretched p2 (extracted integ1, tt)](int1_settle.png)
-![Wake from power-down, fast mode, zero input (extracted leaves, tt)](wake.png)
+![Wake from power-down, fast mode, at zero input (extracted leaves, tt)](wake.png)
 ![The drawn first integrator](integ1_layout.png)
