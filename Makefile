@@ -79,19 +79,21 @@ endef
 TRAN_BENCH_0 := modulator
 TRAN_BENCH_1 := modulator_tri
 
-tran: check-mode check-corner check-tri
+# The run targets build the drawn leaves' extraction first (sdm.toml's `extracted =`), since a
+# fresh clone has none and every bench with a drawn leaf fails without it.
+tran: check-mode check-corner check-tri leaves
 	$(call user_run,$(TRAN_BENCH_$(TRI)),lp=$(LP_$(MODE)),$(OUT)-tri$(TRI))
 
-wake: check-mode check-corner
+wake: check-mode check-corner leaves
 	$(call user_run,wake,lp=$(LP_$(MODE)),$(OUT))
 
-settle: check-corner
+settle: check-corner leaves
 	$(call user_run,int1_settle,lp=0,build/sim/$@-$(CORNER))
 
-ota: check-mode check-corner
+ota: check-mode check-corner leaves
 	$(call user_run,ota1_ac ota2_ac,lp=$(LP_$(MODE)),$(OUT))
 
-pd: check-corner
+pd: check-corner leaves
 	$(call user_run,pd,,build/sim/$@-$(CORNER))
 
 # ---- outside CI: the crossings and the DC transfer (benches/crossings.toml)
@@ -130,11 +132,11 @@ check: test layout leaves
 
 # ---- the model: spectrum and SNDR against amplitude (make sndr), SNDR over the 14 tones of F1
 # (make sweep). The plots are drawn even when a row misses; signoff's status is make's.
-sndr: check-mode check-corner check-tri
+sndr: check-mode check-corner check-tri leaves
 	$(call user_run,model,,build/sim/model-$(CORNER),--mode $(MODE) --tri $(TRI))
 	$(PYTHON) meas/sndr_plot.py build/sim/model-$(CORNER) $(MODE) --tri $(TRI) --out build/sim/sndr-$(CORNER)
 
-sweep: check-corner
+sweep: check-corner leaves
 	@st=0; test -f build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params || \
 	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
 	  $(PYTHON) meas/tone_sweep.py build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params \
@@ -142,7 +144,7 @@ sweep: check-corner
 
 # the fixed tone's peak on the fine grid (-7...-1 dBFS by 0.1 dB), ideal and corner parameters,
 # three noise seeds
-finegrid: check-corner
+finegrid: check-corner leaves
 	@st=0; test -f build/sim/model-$(CORNER)/spec/model/$(CORNER)/fast.params || \
 	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
 	  $(PYTHON) meas/amp_grid.py build/sim/finegrid-$(CORNER) ideal=model/ideal.params \
@@ -163,7 +165,7 @@ attempts: leaves
 # each), beside the bench's own: a worst mismatch sample's, or the architecture's sensitivity
 THR ?= 37,37 55,55
 
-thresholds: check-mode check-corner
+thresholds: check-mode check-corner leaves
 	@st=0; test -f build/sim/model-$(CORNER)/spec/model/$(CORNER)/$(MODE).params || \
 	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER) || st=$$?; \
 	  $(PYTHON) meas/tri_thresholds.py build/sim/thresholds-$(CORNER)-$(MODE) \
@@ -175,7 +177,7 @@ thresholds: check-mode check-corner
 # the logs, since the SNDR rows miss; a run that left no figures fails the table.
 NOISE_CORNERS := tt ss_hot
 
-noisetable:
+noisetable: leaves
 	@mkdir -p build/sim
 	@for c in $(NOISE_CORNERS); do test -f build/sim/model-$$c/spec/model/$$c/command.log || \
 	  signoff sim $(CONFIG) model --corner $$c --out build/sim/model-$$c > build/sim/model-$$c.log 2>&1; \
