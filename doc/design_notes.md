@@ -446,8 +446,8 @@ made them and whether they come from the schematic, an extracted layout or the m
   parked at VDDA, and at ff and 125 C its 0.15 um devices leaked more current into VCMFB than the
   refresh capacitors return at 1.76 MHz; at L = 0.5 um (W = 2) the loop holds, and the OTA rows in
   fast mode are unchanged to 0.3 deg (ota1_cm_pm 62.3 deg at ss_cold). Still missed at ff,
-  1.62 V, 125 C, both leakage of minimum-length logic: the quantizer's static current (432 nA against
-  100 nA; mended in the next note) and phase_gen's power-down current (8.5 uA against the
+  1.62 V, 125 C, both leakage of minimum-length logic: the quantizer's static current (432 nA
+  against 100 nA; mended in the next note) and phase_gen's power-down current (8.5 uA against the
   project's 0.1 uA; the specification's pd_current_hot stretch row reads the same leakage on the
   whole block). The first crossings note left phase_gen's figure out; it stands in
   signoff/pending.
