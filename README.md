@@ -233,14 +233,15 @@ then `signoff run` on every configuration in signoff/. Other targets are listed 
 | make dcsweep CORNER=... [TRI=1] [VICM=0.8] | the whole modulator at seven DC levels, at an input common mode (outside CI) |
 | make test | the measurement tests |
 
-MODE is fast or low, TRI is 0 or 1, and CORNER is one of the specification's corners (tt,
-ss_hot, ss_cold, ff_cold). A wrong value stops with a message that lists the valid ones. The
-targets of one run (tran, wake, settle, ota, pd, sndr) print the run's figures and the rows of
-its own mode as `signoff sim` judged them (meas/sim_rows.py), and end with status 0 once the run
-has completed; a row not measured, or no row at all, ends with status 1. `signoff sim` also
-judges the other mode's rows on a run (a low-power power row on a fast-mode run); those are left
-out, with a count. A row's verdict is `signoff run`'s, and an unmet row (the one-bit SNDR rows)
-is printed as missed without changing the status.
+MODE is fast or low, TRI is 0 or 1, and CORNER is one of the specification's corners (tt, ss_hot,
+ss_cold, ff_cold). A wrong value stops with a message that lists the valid ones. The targets that
+run a bench build the drawn integ1 and its leaves' extraction first (make layout, make leaves),
+a few seconds in a fresh clone. The targets of one run (tran, wake, settle, ota, pd, sndr) print
+the run's figures and the rows of its own mode as `signoff sim` judged them (meas/sim_rows.py),
+and end with status 0 once the run has completed; a row not measured, or no row at all, ends with
+status 1. `signoff sim` also judges the other mode's rows on a run (a low-power power row on a
+fast-mode run); those are left out, with a count. A row's verdict is `signoff run`'s, and an unmet
+row (the one-bit SNDR rows) is printed as missed without changing the status.
 
 ## 4. signoff
 
